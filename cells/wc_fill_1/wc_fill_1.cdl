@@ -1,0 +1,3 @@
+* wc_fill_1: rails, wells and bands only, no devices
+.subckt wc_fill_1 VDD VSS
+.ends

@@ -1,0 +1,102 @@
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str               # input, output, inout
+    use: str = "signal"          # signal, power, ground
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    role: str
+    pins: tuple
+    functions: dict = field(default_factory=dict)
+    kind: str = "logic"          # logic, physical, block
+    source: str = "lclayout"     # lclayout, drawn, generated
+    sites: int = 0               # width of a drawn cell in sites
+    built: bool = False
+
+    @property
+    def signal_pins(self):
+        return [p for p in self.pins if p.use == "signal"]
+
+    @property
+    def inputs(self):
+        return [p.name for p in self.signal_pins if p.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [p.name for p in self.signal_pins if p.direction == "output"]
+
+    @property
+    def port_order(self):
+        return [p.name for p in self.pins]
+
+
+RAILS = (Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground"))
+
+
+def _pins(inputs, outputs, inouts=()):
+    return tuple([Pin(n, "input") for n in inputs.split()]
+                 + [Pin(n, "inout") for n in inouts]
+                 + [Pin(n, "output") for n in outputs.split()]) + RAILS
+
+
+# CATALOGUE
+CELLS = [
+    Cell("wc_inv_1", "inverter", _pins("A", "Y"), {"Y": "!A"}, built=True),
+    Cell("wc_buf_1", "buffer", _pins("A", "X"), {"X": "A"}),
+    Cell("wc_buf_4", "buffer", _pins("A", "X"), {"X": "A"}),
+    Cell("wc_dlat_1", "transparent latch bit", _pins("D G", "Q"),
+         {"Q": "latch(enable=G, data=D)"}),
+    Cell("wc_dlatr_1", "latch bit with clear", _pins("D G RN", "Q"),
+         {"Q": "latch(enable=G, data=D, clear=!RN)"}),
+    Cell("wc_pre_1", "pre-encoder", _pins("A B C G RN", "Z ZN"),
+         {"Z": "latch(enable=G, data=(A&B&C)|(!A&!B&!C), preset=((A&B&C)|(!A&!B&!C))|!RN)",
+          "ZN": "!Z"}),
+    Cell("wc_genc_1", "gated encoder", _pins("A B C Z ZN", "NEG OT COR"),
+         {"NEG": "A", "OT": "B^C", "OT.three_state": "Z", "COR": "A&ZN"}),
+    Cell("wc_gdec_1", "gated decoder, one bit",
+         _pins("X NXP NEG OT Z ZN", "NX PP", ("VVDD", "VVSS")),
+         {"NX": "NEG^X", "NX.three_state": "Z", "PP": "!Z&(OT?NX:NXP)"}),
+    Cell("wc_gsw_1", "header/footer pair of a group", _pins("Z ZN", "", ("VVDD", "VVSS")),
+         {"VVDD": "VDD while !Z", "VVSS": "VSS while ZN"}),
+    Cell("wc_cdec_1", "compact decoder, XOR only", _pins("X NEG", "NX", ("VVDD", "VVSS")),
+         {"NX": "NEG^X"}),
+    Cell("wc_nenc_1", "neg/two/one-nf encoder (baseline)", _pins("A B C", "NEG ONEN TWON COR"),
+         {"NEG": "A", "ONEN": "!(B^C)", "TWON": "!((A^B)&!(B^C))", "COR": "A&!(B&C)"}),
+    Cell("wc_ndec_1", "OAI decoder (baseline)", _pins("X NEG ONEN TWON XNP", "XN PP"),
+         {"XN": "!(NEG^X)", "PP": "!((ONEN|XN)&(TWON|XNP))"}),
+    Cell("wc_conb_1", "tie", _pins("", "HI LO"), {"HI": "1", "LO": "0"}),
+    Cell("wc_tap_1", "well tap", RAILS, kind="physical", source="drawn", sites=3, built=True),
+    Cell("wc_fill_1", "fill, one site", RAILS, kind="physical", source="drawn", sites=1, built=True),
+]
+
+BLOCKS = [
+    Cell("wc_pprow8", "gated 8-bit partial-product row beside its ungated baseline", (),
+         kind="block", source="generated"),
+]
+
+BY_NAME = {c.name: c for c in CELLS + BLOCKS}
+
+
+class CatalogueError(Exception):
+    pass
+
+
+def cell(name):
+    try:
+        return BY_NAME[name]
+    except KeyError:
+        raise CatalogueError(f"cell '{name}' is not in wirecode/cells.py") from None
+
+
+def built(kind=None):
+    return [c for c in CELLS if c.built and (kind is None or c.kind == kind)]
+
+
+def unbuilt():
+    return [c for c in CELLS + BLOCKS if not c.built]
