@@ -44,4 +44,7 @@ property LEFsymmetry "X Y"
 
 save $cell
 lef write $cell
+
+# the cell as signoff judges it, for the block's stream-out
+gds write $cell.magic.gds
 quit -noprompt

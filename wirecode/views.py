@@ -18,12 +18,12 @@ class ViewError(Exception):
     pass
 
 
-def cell_dir(name):
-    return ROOT / "cells" / name
+def cell_dir(name, cells_root=None):
+    return Path(cells_root or ROOT / "cells") / name
 
 
-def _lclayout_options(name):
-    path = cell_dir(name) / "lclayout.json"
+def _lclayout_options(name, cells_root=None):
+    path = cell_dir(name, cells_root) / "lclayout.json"
     if not path.is_file():
         raise ViewError(f"{path}: lclayout input not found")
     try:
@@ -38,11 +38,11 @@ def _lclayout_options(name):
     return options
 
 
-def run_lclayout(name, work, tech_file=template.TECH_FILE):
+def run_lclayout(name, work, tech_file=template.TECH_FILE, cells_root=None):
     cell = cells.cell(name)
-    cdl = netlist.read_cdl(cell_dir(name) / f"{name}.cdl", name)
+    cdl = netlist.read_cdl(cell_dir(name, cells_root) / f"{name}.cdl", name)
     netlist.check_ports(cdl, cell.port_order)
-    options = _lclayout_options(name)
+    options = _lclayout_options(name, cells_root)
 
     work.mkdir(parents=True, exist_ok=True)
     source = work / "lclayout.sp"
@@ -83,6 +83,24 @@ def _magic(name, gds, work, tech, sites, lef_class):
     return mag, lef
 
 
+def read_mag(path, name, width, height):
+    """Header and boundary of a Magic layout; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"{path}: layout of {name} not found")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if not line.startswith("#")]
+    if lines[:3] != ["magic", "tech sky130A", "magscale 1 2"] or len(lines) < 4 \
+            or not re.fullmatch(r"timestamp \d+", lines[3]):
+        raise ViewError(f"{path}: not a sky130A Magic layout at magscale 1 2")
+    if "<< end >>" not in lines:
+        raise ViewError(f"{path}: truncated, no '<< end >>'")
+    box = [line.split()[2:] for line in lines if line.startswith("string FIXED_BBOX ")]
+    expected = ["0", "0", str(width // 5), str(height // 5)]
+    if box != [expected]:
+        raise ViewError(f"{path}: FIXED_BBOX is {box[0] if box else 'missing'}, expected {' '.join(expected)}")
+    return lines
+
+
 def _stamp(mag, source):
     """Fixed timestamp and a first line naming the generator, so a rebuild is identical."""
     text = mag.read_text()
@@ -95,7 +113,7 @@ def _lef_name(lef, work, name):
     lef.write_text(text)
 
 
-def build(name, build_dir):
+def build(name, build_dir, cells_root=None):
     """Every layout view of one cell into build_dir/cells/<name>; nothing is left half-written."""
     cell = cells.cell(name)
     tech = template.load()
@@ -105,7 +123,7 @@ def build(name, build_dir):
     work.mkdir(parents=True)
     try:
         if cell.source == "lclayout":
-            raw = run_lclayout(name, work / "lclayout")
+            raw = run_lclayout(name, work / "lclayout", cells_root=cells_root)
             finished = layout.finish(raw, name, tech, [p.name for p in cell.signal_pins])
             sites = finished.top_cell().bbox().width() // tech.unit_cell_width
             source = f"cells/{name}/{name}.cdl and lclayout.json (lclayout 0.0.18, tech/sky130_wc.py, wirecode/layout.py, tech/finish.tcl)"
@@ -122,6 +140,7 @@ def build(name, build_dir):
         layout.write_gds(finished, gds)
         mag, lef = _magic(name, gds, work, tech, sites, lef_class)
         _stamp(mag, source)
+        read_mag(mag, name, sites * tech.unit_cell_width, tech.unit_cell_height)
         _lef_name(lef, work, name)
     except Exception:
         shutil.rmtree(work, ignore_errors=True)

@@ -1,0 +1,5 @@
+magic
+tech nokit
+magscale 1 2
+timestamp 0
+<< end >>

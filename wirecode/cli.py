@@ -1,0 +1,51 @@
+import argparse
+import sys
+
+from . import cells, layout, netlist, template, views
+
+
+def _names(requested):
+    if requested:
+        for name in requested:
+            cells.cell(name)
+        return requested
+    return [c.name for c in cells.built()]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wirecode", description="wirecode cell library tools")
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    views_command = commands.add_parser("views", help="rebuild the layout, LEF and Verilog views into the build folder")
+    views_command.add_argument("cells", nargs="*")
+    update_command = commands.add_parser("update", help="copy built views over the committed ones")
+    update_command.add_argument("cells", nargs="*")
+    commands.add_parser("row", help="write the block netlist and CDL into the build folder")
+    commands.add_parser("cells", help="list the catalogue")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "views":
+            names = _names(arguments.cells)
+            for name in names:
+                print(f"views {name}: {views.build(name, arguments.build)}")
+            views.build_text_views(arguments.build, names)
+        elif arguments.command == "update":
+            views.update(arguments.build, _names(arguments.cells))
+        elif arguments.command == "row":
+            from . import row
+            for path in row.write(arguments.build):
+                print(f"row: {path}")
+        elif arguments.command == "cells":
+            for c in cells.CELLS + cells.BLOCKS:
+                state = "built" if c.built else "not built"
+                print(f"{c.name:12} {state:10} {c.role}")
+    except (cells.CatalogueError, netlist.NetlistError, layout.FinishError, template.TemplateError,
+            views.ViewError) as error:
+        print(f"wirecode: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
