@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from . import cells, layout, netlist, template, views
+from .char.errors import CharFailure
 
 
 def _names(requested):
@@ -22,6 +23,11 @@ def main(argv=None):
     update_command.add_argument("cells", nargs="*")
     commands.add_parser("row", help="write the block netlist and CDL into the build folder")
     commands.add_parser("cells", help="list the catalogue")
+    char_command = commands.add_parser("char", help="characterise cells into build/lib, one Liberty per corner")
+    char_command.add_argument("cells", nargs="*")
+    char_command.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    char_command.add_argument("--extracted", default="build/extracted", help="signoff extract netlists")
+    char_command.add_argument("--workers", type=int, default=None, help="parallel ngspice sessions (default: cores)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -36,12 +42,17 @@ def main(argv=None):
             from . import row
             for path in row.write(arguments.build):
                 print(f"row: {path}")
+        elif arguments.command == "char":
+            from .char import library
+            for path in library.build(_names(arguments.cells), arguments.corners, arguments.build,
+                                      arguments.extracted, arguments.workers):
+                print(f"char: {path}")
         elif arguments.command == "cells":
             for c in cells.CELLS + cells.BLOCKS:
                 state = "built" if c.built else "not built"
                 print(f"{c.name:12} {state:10} {c.role}")
     except (cells.CatalogueError, netlist.NetlistError, layout.FinishError, template.TemplateError,
-            views.ViewError) as error:
+            views.ViewError, CharFailure) as error:
         print(f"wirecode: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,169 @@
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from wirecode.char.measure import (MeasureError, crossing, delay, integral, read_wrdata,
+                                   supply_energy, transition)
+
+NS = 1e-9
+
+
+def _ngspice(folder, deck, names):
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
+    return read_wrdata(folder / "out.txt", names)
+
+
+# CROSSINGS
+
+def test_crossing_rise_and_fall():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    assert crossing(time, [0.0, 0.6, 1.2, 1.8], 0.9, "rise") == pytest.approx(1.5 * NS)
+    assert crossing(time, [1.8, 1.2, 0.6, 0.0], 0.9, "fall") == pytest.approx(1.5 * NS)
+
+
+def test_peak_short_of_level():
+    time = np.array([0.0, 1.0, 2.0]) * NS
+    with pytest.raises(MeasureError, match="rise crossing of 0.9"):
+        crossing(time, [0.0, 0.899, 0.0], 0.9, "rise")
+    with pytest.raises(MeasureError, match="fall crossing of 0.9"):
+        crossing(time, [0.0, 0.899, 0.0], 0.9, "fall")
+
+
+def test_peak_just_past_level():
+    time = np.array([0.0, 1.0, 2.0]) * NS
+    values = [0.0, 0.901, 0.0]
+    assert crossing(time, values, 0.9, "rise") == pytest.approx(0.9 / 0.901 * NS)
+    assert crossing(time, values, 0.9, "fall") == pytest.approx((1 + 0.001 / 0.901) * NS)
+
+
+@pytest.mark.parametrize("edge, values", [
+    ("rise", [0.0, 1.8, 0.0, 1.8, 0.0]),
+    ("fall", [1.8, 0.0, 1.8, 0.0, 1.8]),
+])
+def test_first_of_two_crossings(edge, values):
+    time = np.arange(5) * NS
+    assert crossing(time, values, 0.9, edge) == pytest.approx(0.5 * NS)
+    assert crossing(time, values, 0.9, edge, after=1 * NS) == pytest.approx(2.5 * NS)
+
+
+def test_delay_takes_target_after_source():
+    time = np.arange(5) * NS
+    source = [0.0, 0.0, 1.8, 1.8, 1.8]
+    target = [1.8, 0.0, 1.8, 0.0, 0.0]
+    assert delay(time, source, target, 1.8, "rise", "fall") == pytest.approx(1.0 * NS)
+
+
+# TRANSITIONS
+
+def test_transition_rise_and_fall():
+    time = np.linspace(0.0, 3.0, 31) * NS
+    rise = np.interp(time, [1 * NS, 2 * NS], [0.0, 1.8])
+    fall = 1.8 - rise
+    assert transition(time, rise, 1.8, "rise") == pytest.approx(0.6 * NS)
+    assert transition(time, fall, 1.8, "fall") == pytest.approx(0.6 * NS)
+
+
+def test_transition_wrong_edge_raises():
+    time = np.linspace(0.0, 3.0, 31) * NS
+    rise = np.interp(time, [1 * NS, 2 * NS], [0.0, 1.8])
+    with pytest.raises(MeasureError):
+        transition(time, rise, 1.8, "fall")
+    with pytest.raises(MeasureError):
+        transition(time, 1.8 - rise, 1.8, "rise")
+
+
+# INTEGRALS
+
+def test_integral_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert integral(time, 2 * time, 0.5, 2.5) == pytest.approx(2.5**2 - 0.5**2)
+    assert supply_energy(time, -np.ones(4), 1.8, 0.5, 2.5) == pytest.approx(3.6)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 2.0), (1.0, 4.0), (2.0, 1.0)])
+def test_integral_bad_interval(start, stop):
+    with pytest.raises(MeasureError, match="interval"):
+        integral([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0], start, stop)
+
+
+# WAVEFORM FILES
+
+def test_read_wrdata(cases):
+    waves = read_wrdata(cases / "wave_good.txt", ["v(out)", "i(vin)"])
+    assert sorted(waves) == ["i(vin)", "time", "v(out)"]
+    assert waves["time"][-1] == pytest.approx(20e-12)
+    assert waves["i(vin)"][1] == pytest.approx(-1.78209e-4)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("wave_missing.txt", "no such file"),
+    ("wave_empty.txt", "empty file"),
+    ("wave_garbled.txt", "line 4 holds a value that is not a number"),
+    ("wave_columns.txt", "line 4 has 3 columns, expected 4"),
+    ("wave_truncated.txt", "only 2 rows"),
+    ("wave_time.txt", "time does not increase at line 5"),
+    ("wave_good.txt", "header lacks v\\(nope\\)"),
+])
+def test_bad_wrdata(cases, name, message):
+    names = ["v(out)", "v(nope)"] if name == "wave_good.txt" else ["v(out)"]
+    with pytest.raises(MeasureError, match=f"{name}: {message}"):
+        read_wrdata(cases / name, names)
+
+
+# NGSPICE HAND CHECKS
+
+def test_rc_ramp_delay(tmp_path):
+    resistance, capacitance, vdd = 10e3, 100e-15, 1.8
+    start, ramp = 100e-12, 10e-12
+    waves = _ngspice(tmp_path, f"""rc ramp delay
+vin in 0 pwl(0 0 {start} 0 {start + ramp} {vdd})
+r1 in out {resistance}
+c1 out 0 {capacitance}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1p 4n 0 2p
+wrdata out.txt v(in) v(out)
+.endc
+.end
+""", ["v(in)", "v(out)"])
+    measured = delay(waves["time"], waves["v(in)"], waves["v(out)"], vdd, "rise", "rise")
+
+    # After a ramp of length T the output is vdd * (1 - (tau / T) * (exp(T / tau) - 1) * exp(-t / tau))
+    # with t from the ramp start. The ramp term is kept although at T = 10 ps it moves the delay
+    # by under 0.001%.
+    tau = resistance * capacitance
+    half = tau * math.log(2 * tau / ramp * math.expm1(ramp / tau))
+    assert half > ramp
+    assert measured == pytest.approx(half - ramp / 2, rel=0.02)
+
+
+def test_rc_charge_energy(tmp_path):
+    resistance, capacitance, vdd = 10e3, 100e-15, 1.8
+    pulses, width, period = 5, 10e-9, 20e-9
+    waves = _ngspice(tmp_path, f"""rc charge energy
+vin in 0 pulse(0 {vdd} 1n 1p 1p {width} {period})
+r1 in out {resistance}
+c1 out 0 {capacitance}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 10p {pulses * period} 0 10p
+wrdata out.txt v(in) v(out) i(vin)
+.endc
+.end
+""", ["v(in)", "v(out)", "i(vin)"])
+
+    # Each phase lasts 10 RC, which leaves under 0.005% of the step before the next edge.
+    # Only the high phases are integrated because the source sits at 0 V while it discharges.
+    energy = 0.0
+    for pulse in range(pulses):
+        rise = 1e-9 + pulse * period
+        energy += supply_energy(waves["time"], waves["i(vin)"], vdd, rise, rise + 1e-12 + width)
+    assert energy == pytest.approx(pulses * capacitance * vdd**2, rel=0.02)

@@ -1,0 +1,2 @@
+class CharFailure(Exception):
+    pass

@@ -1,0 +1,188 @@
+import itertools
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import measure
+from .errors import CharFailure
+from .corners import SPICEINIT, header
+
+# TABLE AXES
+SLEWS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)          # ns, 20% to 80%
+LOADS = (0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05)  # pF
+LOWER, UPPER = 20.0, 80.0                                # slew thresholds, % of vdd
+MIDDLE = 50.0                                            # input and output thresholds
+CAPACITANCE_POINT = (2, 2)                               # slew and load index of the pin capacitance run
+
+
+class SimulationError(CharFailure):
+    pass
+
+
+@dataclass
+class Arc:
+    """One input pin switching one output in one side state, at one corner."""
+    cell: object
+    corner: object
+    pin: str
+    output: str
+    state: dict
+    sense: str                 # positive or negative
+    folder: Path
+    netlist: Path
+    slews: tuple = SLEWS
+    loads: tuple = LOADS
+
+
+@dataclass
+class Leakage:
+    cell: object
+    corner: object
+    folder: Path
+    netlist: Path
+    states: list = field(default_factory=list)
+
+
+def ramp(slew):
+    """Full swing time of a straight ramp with the given 20% to 80% time."""
+    return slew / ((UPPER - LOWER) / 100.0)
+
+
+def settle(load):
+    return 3.0 + 200.0 * load         # ns, ample for a drive-1 output into the largest load
+
+
+def _instance(cell):
+    return "xdut " + " ".join(p.lower() for p in cell.port_order) + f" {cell.name}"
+
+
+def _sources(cell, corner, fixed):
+    lines = [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for name, level in fixed.items():
+        lines.append(f"v{name.lower()} {name.lower()} 0 {corner.vdd * level:g}")
+    return lines
+
+
+def _open(folder):
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+
+def arc_deck(arc):
+    vdd = arc.corner.vdd
+    pin, output = arc.pin.lower(), arc.output.lower()
+    lines = [f"* wirecode char {arc.cell.name} {arc.pin} to {arc.output} at {arc.corner.name}",
+             header(arc.corner).rstrip(), f".include {arc.netlist}", _instance(arc.cell)]
+    lines += _sources(arc.cell, arc.corner, arc.state)
+    lines += [f"v{pin} {pin} 0 pulse(0 {vdd:g} 1n 10p 10p 5n 100n)", f"cload {output} 0 1f", "", ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              f"save v({pin}) v({output}) i(vvdd) i(v{pin})"]
+    for (i, slew), (j, load) in itertools.product(enumerate(arc.slews), enumerate(arc.loads)):
+        edge = ramp(slew)
+        width = settle(load)
+        stop = 1.0 + 2 * (edge + width)
+        step = max(min(edge / 20.0, 0.02), 0.001)
+        lines += [f"alter cload = {load * 1e-12:.6e}",
+                  f"alter @v{pin}[pulse] = [ 0 {vdd:g} 1e-9 {edge * 1e-9:.6e} {edge * 1e-9:.6e} "
+                  f"{width * 1e-9:.6e} {2 * stop * 1e-9:.6e} ]",
+                  f"tran {step * 1e-9 / 10:.4e} {(stop + 0.1) * 1e-9:.6e} 0 {step * 1e-9:.4e}",
+                  f"wrdata point_{i}_{j}.txt v({pin}) v({output}) i(vvdd) i(v{pin})",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(job):
+    cell, corner = job.cell, job.corner
+    inputs = cell.inputs
+    lines = [f"* wirecode char {cell.name} leakage at {corner.name}", header(corner).rstrip(),
+             f".include {job.netlist}", _instance(cell)]
+    lines += _sources(cell, corner, {name: 0 for name in inputs})
+    lines += ["", ".control"]
+    for index, state in enumerate(job.states):
+        for name, level in state.items():
+            lines.append(f"alter v{name.lower()} = {corner.vdd * level:g}")
+        lines += ["op", "let leak = -i(vvdd) * " + f"{corner.vdd:g}", f'echo "leakage {index} $&leak"']
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _ngspice(folder, deck):
+    (folder / "deck.sp").write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower()]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{folder}: ngspice failed: {' | '.join(errors[:3]) or result.returncode}")
+    return result.stdout
+
+
+def run_arc(arc):
+    """Delay, transition and energy of both edges at every table point."""
+    _open(arc.folder)
+    _ngspice(arc.folder, arc_deck(arc))
+    return measure_arc(arc)
+
+
+def measure_arc(arc):
+    vdd = arc.corner.vdd
+    pin, output = arc.pin.lower(), arc.output.lower()
+    names = [f"v({pin})", f"v({output})", "i(vvdd)", f"i(v{pin})"]
+    points = {}
+    for (i, slew), (j, load) in itertools.product(enumerate(arc.slews), enumerate(arc.loads)):
+        wave = measure.read_wrdata(arc.folder / f"point_{i}_{j}.txt", names)
+        time = wave["time"] * 1e9
+        edge, width = ramp(slew), settle(load)
+        rise_start, fall_start = 1.0, 1.0 + edge + width
+        stop = 1.0 + 2 * (edge + width)
+        out_rise_first = arc.sense == "positive"
+        events = {}
+        for in_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, stop)):
+            out_edge = in_edge if out_rise_first else ("fall" if in_edge == "rise" else "rise")
+            try:
+                # a slow ramp can take the output through its threshold before the input's, so
+                # both crossings are searched from the start of the event and the delay may be negative
+                level = vdd * MIDDLE / 100.0
+                delay = (measure.crossing(time, wave[f"v({output})"], level, out_edge, after=start - 0.5)
+                         - measure.crossing(time, wave[f"v({pin})"], level, in_edge, after=start - 0.5))
+                slope = measure.transition(time, wave[f"v({output})"], vdd, out_edge, after=start - 0.5,
+                                           lower_pct=LOWER, upper_pct=UPPER)
+            except measure.MeasureError as error:
+                raise SimulationError(f"{arc.folder}/point_{i}_{j}.txt: {error}") from None
+            energy = measure.supply_energy(time * 1e-9, wave["i(vvdd)"], vdd, start * 1e-9, end * 1e-9)
+            charge = measure.integral(time * 1e-9, wave[f"i(v{pin})"], start * 1e-9, end * 1e-9)
+            settled = wave[f"v({output})"][(time > end - 0.05) & (time <= end)]
+            target = vdd if out_edge == "rise" else 0.0
+            if settled.size == 0 or abs(settled[-1] - target) > 0.01 * vdd:
+                raise SimulationError(f"{arc.folder}/point_{i}_{j}.txt: output has not settled by {end:.2f} ns")
+            events[out_edge] = {"delay": delay, "transition": slope, "energy": energy * 1e12,
+                                "window": (end - start), "input_charge": abs(charge), "input_edge": in_edge}
+        points[(i, j)] = events
+    return points
+
+
+def run_leakage(job):
+    if not job.states:
+        return []
+    _open(job.folder)
+    output = _ngspice(job.folder, leakage_deck(job))
+    values = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"leakage (\d+) (\S+)", line.strip())
+        if match:
+            try:
+                values[int(match.group(1))] = float(match.group(2)) * 1e9
+            except ValueError:
+                raise SimulationError(f"{job.folder}: garbled leakage line '{line.strip()}'") from None
+    missing = [index for index in range(len(job.states)) if index not in values]
+    if missing:
+        raise SimulationError(f"{job.folder}: no leakage printed for state(s) {missing}")
+    return [values[index] for index in range(len(job.states))]
