@@ -173,16 +173,22 @@ def run_leakage(job):
     if not job.states:
         return []
     _open(job.folder)
-    output = _ngspice(job.folder, leakage_deck(job))
+    return parse_leakage(_ngspice(job.folder, leakage_deck(job)), len(job.states), job.folder)
+
+
+def parse_leakage(output, count, source):
+    """Leakage in nW of each state from the 'leakage N value' lines that the deck echoes."""
     values = {}
     for line in output.splitlines():
+        words = line.split()
+        if not words or words[0] != "leakage":
+            continue
         match = re.fullmatch(r"leakage (\d+) (\S+)", line.strip())
-        if match:
-            try:
-                values[int(match.group(1))] = float(match.group(2)) * 1e9
-            except ValueError:
-                raise SimulationError(f"{job.folder}: garbled leakage line '{line.strip()}'") from None
-    missing = [index for index in range(len(job.states)) if index not in values]
+        try:
+            values[int(match.group(1))] = float(match.group(2)) * 1e9
+        except (AttributeError, ValueError):
+            raise SimulationError(f"{source}: garbled leakage line '{line.strip()}'") from None
+    missing = [index for index in range(count) if index not in values]
     if missing:
-        raise SimulationError(f"{job.folder}: no leakage printed for state(s) {missing}")
-    return [values[index] for index in range(len(job.states))]
+        raise SimulationError(f"{source}: no leakage printed for state(s) {missing}")
+    return [values[index] for index in range(count)]

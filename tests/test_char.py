@@ -1,0 +1,109 @@
+import pytest
+
+from wirecode import cells, logic
+from wirecode.char import liberty, measure, sim
+from wirecode.char.corners import CORNERS
+
+
+def _points(slews, loads):
+    # value 10 * slew index + load index, so a swapped axis shows
+    return {(i, j): {"rise": {"delay": 10 * i + j}} for i in range(len(slews)) for j in range(len(loads))}
+
+
+def test_table_rows_follow_input_slew():
+    slews, loads = (0.01, 0.1, 1.0), (0.001, 0.01)
+    rows = liberty.table(_points(slews, loads), "delay", "rise", slews, loads)
+    assert rows == [[0, 1], [10, 11], [20, 21]]
+
+
+def test_swapped_axes_fail():
+    slews, loads = (0.01, 0.1, 1.0), (0.001, 0.01)
+    with pytest.raises(liberty.TableError, match="slew"):
+        liberty.table(_points(slews, loads), "delay", "rise", loads, slews)
+
+
+@pytest.mark.parametrize("pick, expected", [(max, [[3, 5]]), (min, [[1, 2]])])
+def test_merge_picks_per_point_in_both_orders(pick, expected):
+    first, second = [[1, 5]], [[3, 2]]
+    assert liberty.merge([first, second], pick) == expected
+    assert liberty.merge([second, first], pick) == expected
+
+
+def test_merge_refuses_unequal_tables():
+    with pytest.raises(liberty.TableError):
+        liberty.merge([[[1, 2]], [[1, 2, 3]]])
+
+
+def test_internal_energy_hand_check():
+    # 1 pJ from the supply over 2 ns with 5 uW of leakage (0.01 pJ) and a 0.01 pF load at 1.8 V
+    points = {(0, 0): {"rise": {"energy": 1.0, "window": 2.0}, "fall": {"energy": 0.2, "window": 2.0}}}
+    rise = liberty.internal_energy(points, "rise", (0.01,), 1.8, 5000.0)[(0, 0)]["rise"]["internal"]
+    fall = liberty.internal_energy(points, "fall", (0.01,), 1.8, 5000.0)[(0, 0)]["fall"]["internal"]
+    assert rise == pytest.approx(1.0 - 0.01 - 0.01 * 1.8 ** 2)
+    assert fall == pytest.approx(0.2 - 0.01)
+
+
+def test_sensitizing_states():
+    assert logic.sensitizing_states("!A", "A", ["A"]) == [({}, "negative")]
+    assert logic.sensitizing_states("A&B", "A", ["A", "B"]) == [({"B": 1}, "positive")]
+    xor = logic.sensitizing_states("A^B", "A", ["A", "B"])
+    assert logic.timing_sense(xor) == "non_unate"
+    assert liberty.when({"B": 1, "A": 0}) == "!A&B"
+
+
+def test_corner_names():
+    assert [c.library for c in CORNERS.values()] == [
+        "wirecode__tt_025C_1v80", "wirecode__ss_100C_1v60", "wirecode__ff_n40C_1v95"]
+
+
+def test_leakage_lines():
+    text = "noise\nleakage 0 1.5e-12\nleakage 1 2.5e-12\n"
+    assert sim.parse_leakage(text, 2, "deck") == pytest.approx([1.5e-3, 2.5e-3])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("leakage 0 1.5e-12\n", r"no leakage printed for state\(s\) \[1\]"),
+    ("leakage 0 1.5e-12\nleakage 1 nanx\n", "garbled leakage line"),
+    ("leakage 0\nleakage 1 2e-12\n", "garbled leakage line"),
+    ("", r"no leakage printed for state\(s\) \[0, 1\]"),
+])
+def test_leakage_output_missing_or_garbled(text, message):
+    with pytest.raises(sim.SimulationError, match=message):
+        sim.parse_leakage(text, 2, "deck")
+
+
+def test_missing_waveform_fails(tmp_path):
+    cell = cells.cell("wc_inv_1")
+    arc = sim.Arc(cell, CORNERS["tt"], "A", "Y", {}, "negative", tmp_path, tmp_path / "none.spice",
+                  slews=(0.05,), loads=(0.002,))
+    with pytest.raises(measure.MeasureError, match="point_0_0.txt"):
+        sim.measure_arc(arc)
+
+
+def test_truncated_waveform_fails(tmp_path):
+    cell = cells.cell("wc_inv_1")
+    (tmp_path / "point_0_0.txt").write_text(" time v(a) v(y) i(vvdd) i(va)\n 0 0 1.8 0 0\n")
+    arc = sim.Arc(cell, CORNERS["tt"], "A", "Y", {}, "negative", tmp_path, tmp_path / "none.spice",
+                  slews=(0.05,), loads=(0.002,))
+    with pytest.raises(measure.MeasureError, match="point_0_0.txt"):
+        sim.measure_arc(arc)
+
+
+def test_ngspice_error_fails(tmp_path):
+    sim._open(tmp_path / "run")
+    with pytest.raises(sim.SimulationError, match="ngspice failed"):
+        sim._ngspice(tmp_path / "run", "* broken\nr1 a 0 1k\nxnone a 0 nosuchcell\n.end\n")
+
+
+def test_output_that_never_settles(tmp_path):
+    # the output stops at 60% of the rail: a measured delay exists but the run is refused
+    import numpy
+    time = numpy.linspace(0, 8e-9, 801)
+    vin = numpy.interp(time, [0, 1e-9, 1.0833e-9, 4.1833e-9, 4.2667e-9, 8e-9], [0, 0, 1.8, 1.8, 0, 0])
+    vout = numpy.interp(time, [0, 1.05e-9, 1.3e-9, 4.25e-9, 4.5e-9, 8e-9], [1.8, 1.8, 0.0, 0.0, 1.08, 1.08])
+    rows = [" time v(a) v(y) i(vvdd) i(va)"] + [f" {t:.6e} {a:.6e} {y:.6e} 0 0" for t, a, y in zip(time, vin, vout)]
+    (tmp_path / "point_0_0.txt").write_text("\n".join(rows) + "\n")
+    arc = sim.Arc(cells.cell("wc_inv_1"), CORNERS["tt"], "A", "Y", {}, "negative", tmp_path, tmp_path / "n.spice",
+                  slews=(0.05,), loads=(0.0005,))
+    with pytest.raises(sim.SimulationError, match="no rise crossing|not settled"):
+        sim.measure_arc(arc)
