@@ -45,22 +45,24 @@ routing_layers = {
     l_pdiffusion: 'v',
     l_poly: 'hv',
     l_metal1: 'hv',
+    l_metal2: 'hv',
 }
 
 orientation_change_penalty = 100
+# met1 inside a cell takes router tracks, so it costs more than li1
 weights_horizontal = {
     l_ndiffusion: 1000,
     l_pdiffusion: 1000,
     l_poly: 4,
     l_metal1: 1,
-    l_metal2: 1,
+    l_metal2: 6,
 }
 weights_vertical = {
     l_ndiffusion: 1000,
     l_pdiffusion: 1000,
     l_poly: 4,
     l_metal1: 1,
-    l_metal2: 1,
+    l_metal2: 6,
 }
 via_weights = {
     (l_metal1, l_ndiffusion): 200,

@@ -17,6 +17,8 @@ class Cell:
     kind: str = "logic"          # logic, physical, block
     source: str = "lclayout"     # lclayout, drawn, generated
     sites: int = 0               # width of a drawn cell in sites
+    latch: dict = None           # Liberty latch group (enable, data_in, clear or preset), and the
+                                 # storage net whose level, or inverse (!), Q shows
     built: bool = False
 
     @property
@@ -51,7 +53,7 @@ CELLS = [
     Cell("wc_buf_1", "buffer", _pins("A", "X"), {"X": "A"}),
     Cell("wc_buf_4", "buffer", _pins("A", "X"), {"X": "A"}),
     Cell("wc_dlat_1", "transparent latch bit", _pins("D G", "Q"),
-         {"Q": "latch(enable=G, data=D)"}),
+         {"Q": "IQ"}, latch={"enable": "G", "data_in": "D", "storage": "!M"}, built=True),
     Cell("wc_dlatr_1", "latch bit with clear", _pins("D G RN", "Q"),
          {"Q": "latch(enable=G, data=D, clear=!RN)"}),
     Cell("wc_pre_1", "pre-encoder", _pins("A B C G RN", "Z ZN"),

@@ -3,7 +3,7 @@ from pathlib import Path
 import jinja2
 
 from .. import logic
-from . import sim
+from . import sequential, sim
 from .errors import CharFailure
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -60,47 +60,106 @@ def when(state):
     return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
 
 
+def _delay_tables(runs, slews, loads, vdd, leakage):
+    tables = []
+    for name, quantity, edge in (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
+                                 ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall")):
+        tables.append((name, "delay_7x7", format_values(merge([table(points, quantity, edge, slews, loads)
+                                                               for points in runs]))))
+    powers = []
+    for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        energies = [table(internal_energy(points, edge, loads, vdd, leakage), "internal", edge, slews, loads)
+                    for points in runs]
+        powers.append((name, "energy_7x7", format_values(merge(energies, pick=lambda values: sum(values) / len(values)))))
+    return tables, powers
+
+
+def _capacitances(charges, vdd):
+    rise = sum(charges["rise"]) / len(charges["rise"]) / vdd * 1e12
+    fall = sum(charges["fall"]) / len(charges["fall"]) / vdd * 1e12
+    return [("capacitance", number((rise + fall) / 2)), ("rise_capacitance", number(rise)),
+            ("fall_capacitance", number(fall))]
+
+
 def cell_view(entry, corner, area):
     cell = entry["cell"]
-    leakage_states = [(when(state), value) for state, value in entry["leakage"]]
+    leakage_states = entry["leakage"]
     average_leakage = sum(v for _, v in leakage_states) / len(leakage_states) if leakage_states else 0.0
-    inputs, outputs = [], []
     charge = {}
     for arc, points in entry["arcs"]:
         i, j = sim.CAPACITANCE_POINT
         for event in points[(i, j)].values():
-            charge.setdefault((arc.pin, event["input_edge"]), []).append(event["input_charge"])
+            charge.setdefault(arc.pin, {}).setdefault(event["input_edge"], []).append(event["input_charge"])
+    latch = entry.get("latch")
+    if latch:
+        g_charge = {"rise": [], "fall": []}
+        for event in latch["enable_arc"][sim.CAPACITANCE_POINT].values():
+            g_charge["rise"].append(event["input_charge"])
+        inputs = latch["inputs"]
+        g_charge["fall"] = [inputs["G"][sim.CAPACITANCE_POINT[0]]["first"]["charge"]]
+        charge["G"] = g_charge
+
+    pins = []
     for pin in cell.inputs:
-        rise = charge.get((pin, "rise"))
-        fall = charge.get((pin, "fall"))
-        if not rise or not fall:
-            raise TableError(f"{cell.name}: no run switches input {pin}")
-        rise_cap = sum(rise) / len(rise) / corner.vdd * 1e12
-        fall_cap = sum(fall) / len(fall) / corner.vdd * 1e12
-        inputs.append({"name": pin, "rise_capacitance": number(rise_cap), "fall_capacitance": number(fall_cap),
-                       "capacitance": number((rise_cap + fall_cap) / 2)})
+        if set(charge.get(pin, {})) != {"rise", "fall"}:
+            raise TableError(f"{cell.name}: no run switches input {pin} both ways")
+        view = {"name": pin, "direction": "input", "attributes": _capacitances(charge[pin], corner.vdd),
+                "timings": [], "powers": []}
+        if latch and pin == cell.latch["enable"]:
+            view["attributes"].insert(0, ("clock", "true"))
+            widths = latch["pulse"]["widths"]
+            view["timings"].append({"related_pin": pin, "sense": None, "type": "min_pulse_width",
+                                    "tables": [("rise_constraint", "pulse_3",
+                                                '            "' + ", ".join(number(w) for w in widths) + '"')]})
+        if latch and pin == cell.latch["data_in"]:
+            enable = cell.latch["enable"]
+            for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
+                tables = latch[kind]["tables"]
+                view["timings"].append({"related_pin": enable, "sense": None, "type": timing_type,
+                                        "tables": [(name, "constraint_3x3", format_values(tables[name]))
+                                                   for name in ("rise_constraint", "fall_constraint")]})
+        if latch:
+            energies = latch["inputs"][pin]
+            rows = {}
+            for i in sorted(energies):
+                for name, event in energies[i].items():
+                    value = event["energy"] - average_leakage * 1e-9 * event["window"] * 1e-9 * 1e12
+                    rows.setdefault(name, []).append(value)
+            first, second = ("rise_power", "fall_power") if pin != cell.latch["enable"] else ("fall_power", "rise_power")
+            condition = f"!{cell.latch['enable']}" if pin == cell.latch["data_in"] else f"!{cell.latch['data_in']}"
+            view["powers"].append({"related_pin": None, "when": condition, "tables": [
+                (first, "energy_7", '            "' + ", ".join(number(v) for v in rows["first"]) + '"'),
+                (second, "energy_7", '            "' + ", ".join(number(v) for v in rows["second"]) + '"')]})
+        pins.append(view)
+
     for output in cell.outputs:
-        arcs = []
+        view = {"name": output, "direction": "output", "timings": [], "powers": [],
+                "attributes": [("function", f'"{cell.functions[output]}"'), ("max_capacitance", number(sim.LOADS[-1])),
+                               ("max_transition", number(sim.SLEWS[-1]))]}
         for pin in cell.inputs:
             runs = [(arc, points) for arc, points in entry["arcs"] if arc.pin == pin and arc.output == output]
             if not runs:
                 continue
-            slews, loads = runs[0][0].slews, runs[0][0].loads
-            tables = {}
-            for name, quantity, edge in (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
-                                         ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall")):
-                tables[name] = format_values(merge([table(points, quantity, edge, slews, loads) for _, points in runs]))
-            for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-                energies = [table(internal_energy(points, edge, loads, corner.vdd, average_leakage),
-                                  "internal", edge, slews, loads) for _, points in runs]
-                tables[name] = format_values(merge(energies, pick=lambda values: sum(values) / len(values)))
-            arcs.append({"pin": pin, "sense": logic.timing_sense([(a.state, a.sense) for a, _ in runs]),
-                         "tables": tables})
-        outputs.append({"name": output, "function": cell.functions[output], "arcs": arcs})
+            tables, powers = _delay_tables([points for _, points in runs], sim.SLEWS, sim.LOADS, corner.vdd,
+                                           average_leakage)
+            sense = logic.timing_sense([(a.state, a.sense) for a, _ in runs])
+            view["timings"].append({"related_pin": pin, "sense": sense, "type": "combinational", "tables": tables})
+            view["powers"].append({"related_pin": pin, "when": None, "tables": powers})
+        if latch:
+            enable = cell.latch["enable"]
+            tables, powers = _delay_tables([latch["enable_arc"]], sim.SLEWS, sim.LOADS, corner.vdd, average_leakage)
+            view["timings"].append({"related_pin": enable, "sense": "non_unate", "type": "rising_edge",
+                                    "tables": tables})
+            view["powers"].append({"related_pin": enable, "when": None, "tables": powers})
+        pins.append(view)
+
+    latch_group = []
+    if cell.latch:
+        latch_group = [(key, cell.latch[key]) for key in ("enable", "data_in", "clear", "preset") if key in cell.latch]
     return {"name": cell.name, "area": number(area), "physical": cell.kind == "physical",
             "leakage": number(average_leakage),
-            "leakage_states": [(w, number(v)) for w, v in leakage_states],
-            "inputs": inputs, "outputs": outputs}
+            "leakage_states": [(w if isinstance(w, str) else when(w), number(v)) for w, v in leakage_states],
+            "pins": pins, "latch": latch_group}
 
 
 def render(corner, entries, areas):
@@ -112,4 +171,6 @@ def render(corner, entries, areas):
                           volt_name=f"{corner.vdd:.2f}".replace(".", "v"),
                           middle=number(sim.MIDDLE), lower=number(sim.LOWER), upper=number(sim.UPPER),
                           slews=[number(s) for s in sim.SLEWS], loads=[number(c) for c in sim.LOADS],
+                          enable_slews=[number(s) for s in sequential.ENABLE_SLEWS],
+                          data_slews=[number(s) for s in sequential.DATA_SLEWS],
                           cells=[cell_view(entry, corner, areas[entry["cell"].name]) for entry in entries])

@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from .. import cells, logic
-from . import sim
+from . import sequential, sim
 from .corners import CORNERS
 from .errors import CharFailure
 
@@ -22,6 +22,14 @@ def jobs_for(cell, corner, build_dir, extracted_dir):
     if not netlist.is_file():
         raise CharError(f"{netlist}: no extracted netlist; run 'signoff extract signoff/wirecode.toml {cell.name}'")
     base = Path(build_dir).resolve() / "char" / corner.name / cell.name
+    if cell.latch:
+        # the open latch is the only combinational arc, D to Q while G is asserted
+        data, enable = cell.latch["data_in"], cell.latch["enable"]
+        output = cell.outputs[0]
+        arcs = [sim.Arc(cell, corner, data, output, {enable: 1}, "positive", base / f"{data}_{output}", netlist)]
+        latch = [sequential.LatchJob(cell, corner, kind, base / kind, netlist)
+                 for kind in ("enable_arc", "setup", "hold", "pulse", "inputs", "leakage")]
+        return arcs, latch
     arcs = []
     for output in cell.outputs:
         for pin in cell.inputs:
@@ -30,12 +38,14 @@ def jobs_for(cell, corner, build_dir, extracted_dir):
                 arcs.append(sim.Arc(cell, corner, pin, output, state, sense, folder, netlist))
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
     leakage = sim.Leakage(cell, corner, base / "leakage", netlist, states if cell.inputs else [])
-    return arcs, leakage
+    return arcs, [leakage]
 
 
 def _run(job):
     if isinstance(job, sim.Arc):
         return sim.run_arc(job)
+    if isinstance(job, sequential.LatchJob):
+        return sequential.run(job)
     return sim.run_leakage(job)
 
 
@@ -47,18 +57,22 @@ def characterise(names, corner_names, build_dir, extracted_dir, workers=None):
             raise CharError(f"no corner '{corner_name}'; the corners are {', '.join(CORNERS)}")
         for name in names:
             cell = cells.cell(name)
-            arcs, leakage = jobs_for(cell, CORNERS[corner_name], build_dir, extracted_dir)
-            plan.append((corner_name, cell, arcs, leakage))
-    jobs = [job for _, _, arcs, leakage in plan for job in arcs + [leakage]]
+            arcs, others = jobs_for(cell, CORNERS[corner_name], build_dir, extracted_dir)
+            plan.append((corner_name, cell, arcs, others))
+    jobs = [job for _, _, arcs, others in plan for job in arcs + others]
+    # the longest runs first, so the pool ends together
+    order = sorted(range(len(jobs)), key=lambda k: getattr(jobs[k], "kind", "") not in ("setup", "hold"))
     workers = workers or os.cpu_count() or 1
     with multiprocessing.Pool(processes=max(1, min(workers, len(jobs)))) as pool:
-        outcomes = pool.map(_run, jobs, chunksize=1)
-    results = dict(zip((id(job) for job in jobs), outcomes))
+        outcomes = pool.map(_run, [jobs[k] for k in order], chunksize=1)
+    results = {id(jobs[k]): outcome for k, outcome in zip(order, outcomes)}
     out = {}
-    for corner_name, cell, arcs, leakage in plan:
-        out.setdefault(corner_name, []).append({
-            "cell": cell,
-            "arcs": [(arc, results[id(arc)]) for arc in arcs],
-            "leakage": list(zip(leakage.states, results[id(leakage)])),
-        })
+    for corner_name, cell, arcs, others in plan:
+        entry = {"cell": cell, "arcs": [(arc, results[id(arc)]) for arc in arcs]}
+        if cell.latch:
+            entry["latch"] = {job.kind: results[id(job)] for job in others}
+            entry["leakage"] = entry["latch"]["leakage"]
+        else:
+            entry["leakage"] = list(zip(others[0].states, results[id(others[0])]))
+        out.setdefault(corner_name, []).append(entry)
     return out
