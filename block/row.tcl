@@ -72,8 +72,13 @@ link_design $top
 # cells' pins stay on the crossings of the tracks below.
 set site_width 0.48
 set row_height 3.33
-set sites 24
 set rows 4
+set utilisation 0.5
+set cell_sites 0
+foreach inst [[ord::get_db_block] getInsts] {
+    set cell_sites [expr {$cell_sites + double([[$inst getMaster] getWidth]) / [[ord::get_db_block] getDbUnitsPerMicron] / $site_width}]
+}
+set sites [expr {max(24, int(ceil($cell_sites / $rows / $utilisation)))}]
 set margin_x [expr {4 * $site_width}]
 set margin_y $row_height
 set core_x [expr {$sites * $site_width}]

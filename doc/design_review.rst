@@ -1,26 +1,15 @@
 Design review
 =============
 
-This table tracks the fourteen findings of "Design review of the wirecode plan" (R1 to R14) and
-four cases from a second review of the plan, tracker issue 6 (S1 to S4). Each row gives the
-failing case with its numbers, the fix, and what covers the fix. Plan steps are the numbered steps
-in "wirecode architecture", section "Order of work". The fixes for S1 to S4 are held for the plan,
-and none of them is built yet.
+We keep one row here for each of the fourteen findings of "Design review of the wirecode plan"
+(R1 to R14) and for each of the four cases from the second review of the plan (S1 to S4, issue 6
+of the tracker). S1 to S4 were checked by reading the plan, since none of the parts they concern
+exists yet, and each holds for the plan as written. None of their fixes is built yet, and the rule
+each one sets is written into the description of the part in ``wirecode/cells.py``. Plan steps are the numbered steps of "wirecode architecture", section "Order of work".
 
-Each row names its cover: the test or run that shows the fix holds. Where that cover does not
-exist yet, the row says "not built yet" and names the plan step that will build it. Each such row
-also appears in ``signoff/pending``, which CI prints on every run. It leaves that list only once
-its cover is built and passes.
-
-Built so far: the template (the lclayout technology file, plus a KLayout finishing pass in
-``wirecode/layout.py``). The pass trims diffusion ends to 0.135 um from the side edge and 0.27 um
-across a break, moves the end licons, keeps lclayout from inserting well taps, removes any it does
-insert, and writes the template bands. Also built: ``wc_inv_1`` from lclayout; ``wc_tap_1`` and
-``wc_fill_1`` drawn by KLayout Python; the Magic ``.mag`` and LEF of those three cells; and a first
-routed block, which is a chain of inverters. signoff runs its drc, abutment, lvs, pex, lef,
-original, rebuilt and routed checks in CI. pytest covers the finishing pass (a diffusion end just
-inside the margin and just past it, a well tap removed, missing or garbled input fails) and checks
-that lclayout gives the same layout twice.
+Each row names the test or run that covers its fix. Where that cover is not built yet, the row says
+so and names the plan step that will build it, and the same item stands as a row in
+``signoff/pending``, which CI prints on every run.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +125,9 @@ that lclayout gives the same layout twice.
      - One ngspice session per table and corner, sweeping its points in a ``.control`` loop.
        Constraint tables are 3 x 3, and bisection takes at most 8 steps. Total is about 60
        core-minutes.
-     - The CI stage-time line exists. The characterisation it bounds is not built yet: plan step 2
-       (characteriser; signoff rebuilt on the Liberty within 1%).
+     - ``wirecode char``: one ngspice session per table and corner (pipe mode for the latch's
+       searches), constraint tables 3 x 3, bisection of 8 steps; the char stage's core-minutes in
+       the CI stage lines; signoff rebuilt on the Liberty within 1%.
    * - R12
      - medium
      - ``make`` ran the study, then signoff ran the same benches again. signoff's logic check on
@@ -160,9 +150,9 @@ that lclayout gives the same layout twice.
        brief requires every cell to be rebuilt from source and characterised on every landing,
        within 60 minutes.
      - Every view is rebuilt into ``build/`` on every run, and ``[[rebuilt]]`` compares it with the
-       committed copy. lclayout output is deterministic (fixed timestamp).
-     - signoff rebuilt in CI, for the ``.mag`` and LEF of every built cell; pytest that lclayout
-       gives the same layout twice. Liberty part not built yet: plan step 2 (characteriser).
+       committed copy. lclayout output is made deterministic (fixed timestamp).
+     - signoff rebuilt in CI, for the ``.mag``, LEF, Verilog, datasheet and Liberty of every built
+       cell; pytest that lclayout gives the same layout twice (fixed timestamp and hash seed).
    * - S1
      - high
      - The printed least G-high time leaves out the delay from G rising to Z falling. Start in 0X

@@ -14,8 +14,9 @@ def _row(*instances):
 
 def test_written_netlist(tmp_path):
     verilog, cdl = row.write(tmp_path)
-    assert "wc_inv_1 g_inv5 (.A(GB), .Y(GD));" in verilog.read_text()
-    assert "Xg_inv0 G g_g1 VDD VSS wc_inv_1" in cdl.read_text()
+    assert "wc_inv_1 g_ginv1 (.A(g_gb), .Y(g_gl));" in verilog.read_text()
+    assert "Xg_ginv0 G g_gb VDD VSS wc_inv_1" in cdl.read_text()
+    assert "wc_dlat_1 g_xlat7 (.D(X7), .G(g_gl), .Q(XQ7));" in verilog.read_text()
 
 
 def test_every_row_cell_is_used():

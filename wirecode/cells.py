@@ -19,6 +19,7 @@ class Cell:
     sites: int = 0               # width of a drawn cell in sites
     latch: dict = None           # Liberty latch group (enable, data_in, clear or preset), and the
                                  # storage net whose level, or inverse (!), Q shows
+    rules: tuple = ()            # design rules the cell must keep once it is built
     built: bool = False
 
     @property
@@ -53,19 +54,27 @@ CELLS = [
     Cell("wc_buf_1", "buffer", _pins("A", "X"), {"X": "A"}),
     Cell("wc_buf_4", "buffer", _pins("A", "X"), {"X": "A"}),
     Cell("wc_dlat_1", "transparent latch bit", _pins("D G", "Q"),
-         {"Q": "IQ"}, latch={"enable": "G", "data_in": "D", "storage": "!M"}, built=True),
+         {"Q": "IQ"}, latch={"enable": "G", "data_in": "D", "storage": "!M"}, source="drawn", built=True),
     Cell("wc_dlatr_1", "latch bit with clear", _pins("D G RN", "Q"),
          {"Q": "latch(enable=G, data=D, clear=!RN)"}),
     Cell("wc_pre_1", "pre-encoder", _pins("A B C G RN", "Z ZN"),
          {"Z": "latch(enable=G, data=(A&B&C)|(!A&!B&!C), preset=((A&B&C)|(!A&!B&!C))|!RN)",
-          "ZN": "!Z"}),
+          "ZN": "!Z"},
+         rules=("The least G-high time in the datasheet runs from G rising at the row's pin to the last "
+                "valid PP, at a stated PP load, from both Z levels, so it includes G to Z (S1).",)),
     Cell("wc_genc_1", "gated encoder", _pins("A B C Z ZN", "NEG OT COR"),
          {"NEG": "A", "OT": "B^C", "OT.three_state": "Z", "COR": "A&ZN"}),
     Cell("wc_gdec_1", "gated decoder, one bit",
          _pins("X NXP NEG OT Z ZN", "NX PP", ("VVDD", "VVSS")),
-         {"NX": "NEG^X", "NX.three_state": "Z", "PP": "!Z&(OT?NX:NXP)"}),
+         {"NX": "NEG^X", "NX.three_state": "Z", "PP": "!Z&(OT?NX:NXP)"},
+         rules=("Characterised and signed off in a fixture whose wc_gsw_1 also carries four more XORs with "
+                "their loads, switching the same way as the cell under test (S2).",
+                "PP leaves through a non-inverting buffer on the real rails after the node that the "
+                "transmission gate or the pull-down always drives (S3).",
+                "The least G-high time in the datasheet includes G to Z (S1).")),
     Cell("wc_gsw_1", "header/footer pair of a group", _pins("Z ZN", "", ("VVDD", "VVSS")),
-         {"VVDD": "VDD while !Z", "VVSS": "VSS while ZN"}),
+         {"VVDD": "VDD while !Z", "VVSS": "VSS while ZN"},
+         rules=("The least G-high time in the datasheet includes G to Z (S1).",)),
     Cell("wc_cdec_1", "compact decoder, XOR only", _pins("X NEG", "NX", ("VVDD", "VVSS")),
          {"NX": "NEG^X"}),
     Cell("wc_nenc_1", "neg/two/one-nf encoder (baseline)", _pins("A B C", "NEG ONEN TWON COR"),
@@ -79,7 +88,11 @@ CELLS = [
 
 BLOCKS = [
     Cell("wc_pprow8", "gated 8-bit partial-product row beside its ungated baseline", (),
-         kind="block", source="generated"),
+         kind="block", source="generated",
+         rules=("golden runs at the least G-high time that the datasheets print (S1).",
+                "The energy bench binds the gated-to-baseline energy per multiply below 1.00 at the 25% "
+                "share of 0X triplets, and the kit bench binds energy per transition below the kit "
+                "counterpart of each compared cell (S4).")),
 ]
 
 BY_NAME = {c.name: c for c in CELLS + BLOCKS}

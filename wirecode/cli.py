@@ -51,6 +51,8 @@ def main(argv=None):
             for c in cells.CELLS + cells.BLOCKS:
                 state = "built" if c.built else "not built"
                 print(f"{c.name:12} {state:10} {c.role}")
+                for rule in c.rules:
+                    print(f"{'':24}rule: {rule}")
     except (cells.CatalogueError, netlist.NetlistError, layout.FinishError, template.TemplateError,
             views.ViewError, CharFailure) as error:
         print(f"wirecode: {error}", file=sys.stderr)

@@ -49,7 +49,7 @@ def run_lclayout(name, work, tech_file=template.TECH_FILE, cells_root=None):
     netlist.write_lclayout_input(cdl, source)
     placement = work / "placement.json"
     placement.write_text(json.dumps(options["placement"]))
-    command = [sys.executable, "-m", "wirecode.lclayout_run", "--cell", name, "--netlist", str(source),
+    command = [str(Path(sys.executable).parent / "lclayout"), "--cell", name, "--netlist", str(source),
                "--tech", str(tech_file), "--output-dir", str(work), "--placement-file", str(placement),
                "--placer", options["placer"], "--signal-router", options["signal_router"],
                "--route-max-iter", str(options["route_max_iter"]), "--log", str(work / "lclayout.log")]
@@ -115,6 +115,24 @@ def _lef_name(lef, work, name):
     lef.write_text(text)
 
 
+def _drawn(name, tech, cells_root=None):
+    """A cell that lclayout could not route, drawn by the script beside its CDL."""
+    import importlib.util
+
+    script = cell_dir(name, cells_root) / f"{name}.py"
+    if not script.is_file():
+        raise ViewError(f"{script}: drawing script not found")
+    spec = importlib.util.spec_from_file_location(f"wirecode_drawn_{name}", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    drawn = module.draw(name, tech)
+    top = drawn.top_cell()
+    box = top.bbox()
+    if top.name != name or box.width() % tech.unit_cell_width:
+        raise ViewError(f"{script}: drew '{top.name}', {box.width()} nm wide, not whole sites of {name}")
+    return drawn
+
+
 def build(name, build_dir, cells_root=None):
     """Every layout view of one cell into build_dir/cells/<name>; nothing is left half-written."""
     cell = cells.cell(name)
@@ -129,6 +147,11 @@ def build(name, build_dir, cells_root=None):
             finished = layout.finish(raw, name, tech, [p.name for p in cell.signal_pins])
             sites = finished.top_cell().bbox().width() // tech.unit_cell_width
             source = f"cells/{name}/{name}.cdl and lclayout.json (lclayout 0.0.18, tech/sky130_wc.py, wirecode/layout.py, tech/finish.tcl)"
+            lef_class = "CORE"
+        elif cell.source == "drawn" and cell.kind == "logic":
+            finished = _drawn(name, tech)
+            sites = finished.top_cell().bbox().width() // tech.unit_cell_width
+            source = f"cells/{name}/{name}.py (KLayout Python) and tech/finish.tcl"
             lef_class = "CORE"
         elif cell.kind == "physical":
             drawer = layout.draw_tap if name.startswith("wc_tap") else layout.draw_fill
@@ -208,8 +231,9 @@ CONSTRAINT_POINT = (1, 1)   # 0.1 ns on G and on D
 
 def _entry(group, table, point):
     values = group.get_group(table).get_array("values")
-    row = values[point[0]] if values.ndim > 1 else values
-    return float(row[point[1]] if values.ndim > 1 else row[point[0]])
+    if values.shape[0] == 1:
+        return float(values.flatten()[point[0]])
+    return float(values[point[0]][point[1]])
 
 
 def specify_entries(liberty_path, name):

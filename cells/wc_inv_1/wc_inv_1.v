@@ -12,6 +12,6 @@ module wc_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.0542, 0.0323);
+        (A => Y) = (0.0542, 0.0324);
     endspecify
 endmodule

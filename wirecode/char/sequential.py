@@ -11,9 +11,10 @@ ENABLE_SLEWS = (0.02, 0.1, 0.5)     # ns, related pin (G)
 DATA_SLEWS = (0.02, 0.1, 0.5)       # ns, constrained pin (D)
 STEPS = 8                           # bisection steps from the bracket
 WIDENINGS = 4                       # bracket widenings before the search gives up
-CONSTRAINT_LOAD = 0.002             # pF on Q during constraint runs
+CONSTRAINT_LOAD = sim.LOADS[0]       # pF on Q: the lightest load lets a held Q move most
 SETTLE = 3.0                        # ns after the last edge
 REFERENCE = (1, 1)                  # ENABLE_SLEWS and DATA_SLEWS index of the bracket's delay run
+HELD_MOVE = 0.5                     # largest move of a held Q, as a share of the swing
 
 
 class SearchError(CharFailure):
@@ -84,14 +85,19 @@ def final(wave, vdd):
 
 # EXPERIMENTS
 def capture(bench, data_rise, offset, enable_slew, data_slew, before):
-    """D changes `offset` ns before (setup) or after (hold) G falls. True if Q ends at the new value."""
+    """D changes `offset` ns before (setup) or after (hold) G falls.
+
+    Returns Q at the end and its largest move away from the old value, both as shares of the swing."""
     old = 0 if data_rise else 1
     falls = 2.0 + sim.ramp(enable_slew) + sim.ramp(data_slew) + abs(offset)
     change = falls - offset if before else falls + offset
     d = [(0, old)] + centred(change, data_slew, data_rise) + [(falls + 50, 1 - old)]
     g = [(0, 1)] + centred(falls, enable_slew, False) + [(falls + 50, 0)]
     stop = max(falls, change) + sim.ramp(max(enable_slew, data_slew)) + SETTLE
-    return final(bench.run(d, g, stop), bench.vdd)
+    wave = bench.run(d, g, stop)
+    after = wave["time"] >= min(falls, change) - sim.ramp(max(enable_slew, data_slew))
+    moved = abs(wave["v(q)"][after] / bench.vdd - old).max()
+    return final(wave, bench.vdd), moved
 
 
 def pulse(bench, data_rise, width, enable_slew):
@@ -155,13 +161,14 @@ def constraints(job, before):
                     label = f"{job.cell.name} {job.kind} {name} at G slew {enable_slew} ns, D slew {data_slew} ns"
                     if before:
                         def passes(offset):
-                            level = capture(bench, data_rise, offset, enable_slew, data_slew, True)
+                            level, _ = capture(bench, data_rise, offset, enable_slew, data_slew, True)
                             return abs(level - (1 if data_rise else 0)) < 0.1
                         row.append(search(passes, -scale, 2 * scale, scale, label))
                     else:
+                        # a held Q may not move by half its swing on the way, even if it returns
                         def passes(offset):
-                            level = capture(bench, data_rise, offset, enable_slew, data_slew, False)
-                            return abs(level - (0 if data_rise else 1)) < 0.1
+                            level, moved = capture(bench, data_rise, offset, enable_slew, data_slew, False)
+                            return abs(level - (0 if data_rise else 1)) < 0.1 and moved < HELD_MOVE
                         row.append(search(passes, -2 * scale, scale, scale, label))
                 rows.append(row)
             tables[name] = rows
@@ -200,7 +207,7 @@ def enable_arc(job, slews=sim.SLEWS, loads=sim.LOADS):
             d = [(0, 0)] + edge(1.5, 0.02, True) + edge(fall + 0.5 + ramp, 0.02, False) + [(stop + 1, 0)]
             g = [(0, 1)] + centred(1.0, 0.02, False) + centred(first, slew, True) + centred(fall, slew, False) \
                 + centred(second, slew, True) + [(stop + 1, 1)]
-            wave = bench.run(d, g, stop, load=load, step=max(min(ramp / 20, 0.02), 0.001))
+            wave = bench.run(d, g, stop, load=load, step=max(min(ramp / 20, 0.004), 0.0005))
             time = wave["time"]
             events = {}
             for out_edge, middle, end in (("rise", first, fall - ramp / 2 - 0.05), ("fall", second, stop)):
@@ -239,7 +246,7 @@ def input_energy(job, slews=sim.SLEWS):
                 else:
                     d = [(0, 0), (stop + 1, 0)]
                     g = [(0, 1)] + edge(first, slew, False) + edge(second, slew, True) + [(stop + 1, 1)]
-                wave = bench.run(d, g, stop, step=max(min(ramp / 20, 0.02), 0.001))
+                wave = bench.run(d, g, stop, step=max(min(ramp / 20, 0.004), 0.0005))
                 if abs(final(wave, bench.vdd)) > 0.1:
                     raise SearchError(f"{job.folder}: Q moved while only {pin} switched")
                 time = wave["time"]

@@ -85,7 +85,7 @@ def arc_deck(arc):
         edge = ramp(slew)
         width = settle(load)
         stop = 1.0 + 2 * (edge + width)
-        step = max(min(edge / 20.0, 0.02), 0.001)
+        step = max(min(edge / 20.0, 0.004), 0.0005)
         lines += [f"alter cload = {load * 1e-12:.6e}",
                   f"alter @v{pin}[pulse] = [ 0 {vdd:g} 1e-9 {edge * 1e-9:.6e} {edge * 1e-9:.6e} "
                   f"{width * 1e-9:.6e} {2 * stop * 1e-9:.6e} ]",

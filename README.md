@@ -5,9 +5,10 @@ pre-encoded radix-4 Booth multiplier of "Increasing the Power Efficiency of Radi
 with Pre-Encoded Mechanism" (sections 2 and 3). The multiplier group wants exact products at the
 lowest energy per operation at 1.8 V, so every cell is judged on energy first and speed second.
 
-This release holds the template, the inverter `wc_inv_1`, the well tap `wc_tap_1`, the fill
-`wc_fill_1` and a first routed block (a chain of inverters, the G driver that the operand register
-will need). Everything the plan asks for and we have not built yet is listed in `signoff/pending`.
+This release holds the template, the inverter `wc_inv_1`, the transparent latch `wc_dlat_1`, the
+well tap `wc_tap_1`, the fill `wc_fill_1`, their Liberty at three corners from our own ngspice
+runs, and a first routed block (the operand register of the gated row with its G driver).
+Everything the plan asks for and we have not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -18,9 +19,11 @@ make        # .venv with the pinned packages, every view, the block, then signof
 make test   # pytest, then the same build and signoff; the last line is signoff's verdict
 ```
 
-`make update` copies freshly built views (`.mag`, LEF, Verilog, the site LEF) over the committed
-ones, for a developer to commit. Nothing else writes into committed paths. `wirecode cells` lists
-the catalogue and `wirecode views CELL` rebuilds one cell into `build/cells/CELL/`.
+`make update` copies freshly built views (`.mag`, LEF, Verilog, datasheet, the site LEF and the
+Liberty files) over the committed ones and draws each cell's picture, for a developer to commit.
+Nothing else writes into committed paths. `wirecode cells` lists the catalogue, `wirecode views
+CELL` rebuilds one cell into `build/cells/CELL/` and `make lib` characterises every built cell into
+`build/lib/`.
 
 The project needs these tools on PATH, as the `chip` machine has them: `signoff`, Magic 8.3,
 Netgen, OpenROAD, KLayout and Python 3.11, with the SKY130 PDK in `$PDK_ROOT` (`sky130A`).
@@ -38,7 +41,9 @@ release. `make test` exits non-zero on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 | finishing pass | lclayout's raw GDS | `wirecode/layout.py` (KLayout), then `tech/finish.tcl` (Magic) |
 | layout source | `cells/<cell>/<cell>.mag`, generated, fixed timestamp | Magic |
 | abstract | `cells/<cell>/<cell>.lef` | Magic `lef write` |
-| model | `cells/<cell>/<cell>.v`, from `wirecode/cells.py` | `wirecode views` |
+| model | `cells/<cell>/<cell>.v`, from `wirecode/cells.py` and the typical Liberty | `wirecode views` |
+| timing and power | `lib/wirecode__<corner>.lib` | `wirecode char` on the `signoff extract` netlist |
+| datasheet | `cells/<cell>/README.md`, from `wirecode/templates/datasheet.md.j2` | `wirecode views` |
 
 The well tap and the fill have no transistors, so lclayout does not make them. They are drawn by
 `wirecode/layout.py` with the same band code that finishes the logic cells.
@@ -48,8 +53,36 @@ it, covers every licon with li1 by 0.08 um on two opposite sides, extends each p
 crossing, removes any well tap lclayout inserted, and writes the bands, the markers and the rails.
 It stops with an error naming the cell and the item wherever it cannot.
 
+lclayout's router walks Python sets, so its result depends on the hash seed. Each cell's
+`lclayout.json` names the seed it was laid out with. lclayout could not route the latch. On the 0.24 um
+grid, hash seed 2 converged and then stopped on an assertion in lclayout's router, and seeds 0, 1, 3
+and 4 had not converged after about 200 iterations when we stopped them. On a 0.12 um grid, seed 0
+stopped on the same assertion. `wc_dlat_1` is therefore
+drawn by `cells/wc_dlat_1/wc_dlat_1.py` and finished by the same Magic step.
+
 `wc_inv_1` takes three sites. In two, the poly contact of A sits between the drains and no li1
 path for Y keeps li.3 (0.17 um) from it, so lclayout places the transistors in the second column.
+
+## Characterisation
+
+`wirecode char` simulates the netlist that `signoff extract` writes, with the kit's combined models,
+at the three corners of the specification: tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V,
+-40 C). Each table of each cell at each corner is one ngspice session on one thread, and a pool as
+wide as the cores runs the sessions. The inputs are straight ramps.
+
+| quantity | how |
+|---|---|
+| delay | input at 50% to output at 50%, searched from the start of the event, so a slow ramp may give a negative delay |
+| transition | 20% to 80% of the output swing; the input ramp's 20% to 80% time is the table's slew |
+| axes | slew 0.01 to 1 ns and load 0.0005 to 0.05 pF, 7 x 7 |
+| internal energy | supply energy over the event, less leakage over the window and, for a rising output, C V^2 of the load |
+| input capacitance | input source charge over the swing at 0.05 ns and 0.002 pF |
+| leakage | operating point per input state; a closed latch holds the D it shows, chosen by a nodeset on Q and on its storage node |
+| setup and hold | D against G falling, 3 x 3 (G slew x D slew), bisection of 8 steps from a bracket of one to two D-to-Q delays, widened at most 4 times |
+| pulse width | least high pulse on G that passes D both ways, bisection as above |
+
+A latch is driven through ngspice's pipe mode, so that a search can decide between runs without
+loading the models again.
 
 ## Template
 
@@ -81,7 +114,8 @@ column, whatever the offset.
 
 | folder | contents |
 |---|---|
-| `wirecode/` | the catalogue (`cells.py`), template loader, CDL reader, finishing pass, view builder, row generator, command line |
+| `wirecode/` | the catalogue (`cells.py`), template loader, CDL reader, finishing pass, view builder, row generator, characteriser (`char/`), datasheets, kit comparison, command line |
+| `lib/` | Liberty, one file per corner (generated) |
 | `tech/` | lclayout technology file, Magic finishing script, site LEF (generated) |
 | `cells/<cell>/` | every view of one cell |
 | `block/` | OpenROAD script and KLayout stream-out of the routed block |
