@@ -23,7 +23,7 @@ class Session:
             raise PipeError("ngspice is not on PATH")
         self.log = open(self.folder / "ngspice.out", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=self.log)
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.count = 0
         self.runs = 0
 
