@@ -29,6 +29,16 @@ NOTES = {
                  "round (nsdm.2, psdm.2). No island can then meet an island or a band edge of a cell in the "
                  "next row or column, whatever the offset."],
     "wc_fill_1": [PHYSICAL],
+    "wc_dlat_1": ["lclayout could not route the latch, so cells/wc_dlat_1/wc_dlat_1.py draws it and the same "
+                  "Magic step finishes it. The layout is nine sites wide, because each device row needs one "
+                  "diffusion break.",
+                  "Two met1 straps inside the cell join the n and p sides of GN and of DN. They are covered by "
+                  "OBS in the LEF.",
+                  "The n and p sides of M meet only through the gate poly of the storage and output inverters, "
+                  "which adds a little poly resistance between the two drains of M.",
+                  "The output inverter is 0.42 um / 0.65 um, smaller than the inverter cell's, because Q drives "
+                  "the encoder and decoder inputs of its own row and energy per transition counts more than "
+                  "drive here."],
 }
 
 

@@ -18,6 +18,6 @@ MP4 KP MB VDD VDD pfet_01v8_hvt W=0.42u L=0.15u
 MN5 MB M VSS VSS nfet_01v8 W=0.42u L=0.15u
 MP5 MB M VDD VDD pfet_01v8_hvt W=0.55u L=0.15u
 * output
-MN6 Q M VSS VSS nfet_01v8 W=0.65u L=0.15u
-MP6 Q M VDD VDD pfet_01v8_hvt W=1.0u L=0.15u
+MN6 Q M VSS VSS nfet_01v8 W=0.42u L=0.15u
+MP6 Q M VDD VDD pfet_01v8_hvt W=0.65u L=0.15u
 .ends

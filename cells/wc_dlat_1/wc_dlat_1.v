@@ -19,9 +19,9 @@ module wc_dlat_1 (
     assign Q = IQ;
 
     specify
-        $width(posedge G, 0.1527);
-        (D => Q) = (0.1437, 0.2276);
-        (posedge G => (Q +: D)) = (0.1253, 0.1990);
-        $setuphold(negedge G, D, 0.1861, -0.1454);
+        $width(posedge G, 0.1391);
+        (D => Q) = (0.1479, 0.2288);
+        (posedge G => (Q +: D)) = (0.1291, 0.2013);
+        $setuphold(negedge G, D, 0.1720, -0.1402);
     endspecify
 endmodule

@@ -31,8 +31,8 @@ Input capacitance from lib/wirecode__tt_025C_1v80.lib, written by `wirecode char
 | MP4 | pfet_01v8_hvt | 0.420 | 0.150 | high |
 | MN5 | nfet_01v8 | 0.420 | 0.150 | standard |
 | MP5 | pfet_01v8_hvt | 0.550 | 0.150 | high |
-| MN6 | nfet_01v8 | 0.650 | 0.150 | standard |
-| MP6 | pfet_01v8_hvt | 1.00 | 0.150 | high |
+| MN6 | nfet_01v8 | 0.420 | 0.150 | standard |
+| MP6 | pfet_01v8_hvt | 0.650 | 0.150 | high |
 
 Devices from cells/wc_dlat_1/wc_dlat_1.cdl.
 
@@ -44,9 +44,9 @@ The cell is 14.4 um2 (4.32 x 3.33 um, 9 sites), from the SIZE in cells/wc_dlat_1
 
 | corner | VDD (V) | temperature (°C) | D to Q rise (ns) | D to Q fall (ns) | D to Q energy (fJ) | G to Q rise (ns) | G to Q fall (ns) | G to Q energy (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0.144 | 0.228 | 20.5 | 0.125 | 0.199 | 17.9 | 32.8 |
-| ss | 1.60 | 100 | 0.237 | 0.370 | 16.4 | 0.205 | 0.332 | 14.2 | 34.4 |
-| ff | 1.95 | -40 | 0.102 | 0.151 | 23.9 | 0.0899 | 0.127 | 20.8 | 49.9 |
+| tt | 1.80 | 25 | 0.148 | 0.229 | 18.8 | 0.129 | 0.201 | 16.1 | 32.6 |
+| ss | 1.60 | 100 | 0.243 | 0.381 | 15.0 | 0.210 | 0.344 | 12.9 | 31.6 |
+| ff | 1.95 | -40 | 0.103 | 0.152 | 21.8 | 0.0905 | 0.129 | 18.8 | 48.9 |
 
 Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states.
 
@@ -57,13 +57,13 @@ Figures from lib/wirecode__tt_025C_1v80.lib, lib/wirecode__ss_100C_1v60.lib and 
 | at tt | wc_dlat_1 | sky130_fd_sc_hd__dlxtp_1 |
 |---|---|---|
 | area (um2) | 14.4 | 15.0 |
-| leakage (pW) | 32.8 | 7.93 |
-| D to Q rise (ns) | 0.144 | 0.316 |
-| D to Q fall (ns) | 0.228 | 0.221 |
-| D to Q energy per transition (fJ) | 20.5 | 19.8 |
-| G to Q rise (ns) | 0.125 | 0.299 |
-| G to Q fall (ns) | 0.199 | 0.264 |
-| G to Q energy per transition (fJ) | 17.9 | 19.0 |
+| leakage (pW) | 32.6 | 7.93 |
+| D to Q rise (ns) | 0.148 | 0.316 |
+| D to Q fall (ns) | 0.229 | 0.221 |
+| D to Q energy per transition (fJ) | 18.8 | 19.8 |
+| G to Q rise (ns) | 0.129 | 0.299 |
+| G to Q fall (ns) | 0.201 | 0.264 |
+| G to Q energy per transition (fJ) | 16.1 | 19.0 |
 
 Both columns are read from Liberty at 0.05 ns input slew and 0.002 pF load, interpolated where that is no table point: ours from lib/wirecode__tt_025C_1v80.lib, the kit's from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. Both libraries measure delay at 50% and slew from 20% to 80%. The energy is the mean of rise_power and fall_power.
 
@@ -72,3 +72,10 @@ Both columns are read from Liberty at 0.05 ns input slew and 0.002 pF load, inte
 ![layout of wc_dlat_1](wc_dlat_1.png)
 
 The picture shows every layer of the GDS that Magic writes from wc_dlat_1.mag.
+
+## Exceptions
+
+- lclayout could not route the latch, so cells/wc_dlat_1/wc_dlat_1.py draws it and the same Magic step finishes it. The layout is nine sites wide, because each device row needs one diffusion break.
+- Two met1 straps inside the cell join the n and p sides of GN and of DN. They are covered by OBS in the LEF.
+- The n and p sides of M meet only through the gate poly of the storage and output inverters, which adds a little poly resistance between the two drains of M.
+- The output inverter is 0.42 um / 0.65 um, smaller than the inverter cell's, because Q drives the encoder and decoder inputs of its own row and energy per transition counts more than drive here.
