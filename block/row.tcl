@@ -41,7 +41,10 @@ proc setting {name default} {
 }
 
 set build [setting WC_BUILD build]
-set kit [setting PDK_ROOT /opt/pdk]/sky130A
+if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+    error "PDK_ROOT does not hold sky130A"
+}
+set kit $::env(PDK_ROOT)/sky130A
 set top wc_pprow8
 set out $build/block
 set seed [setting WC_SEED 1]

@@ -7,7 +7,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / os.environ.get("WC_BUILD", "build")
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
 TECH_LEF = KIT / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 LAYER_MAP = KIT / "libs.tech/klayout/tech/sky130A.map"
 TOP = "wc_pprow8"
@@ -85,6 +85,9 @@ def main():
     block = BUILD / "block"
     def_path, gds_path = block / f"{TOP}.def", block / f"{TOP}.gds"
     try:
+        for path in (TECH_LEF, LAYER_MAP):
+            if not path.is_file():
+                raise StreamError(f"{path} is missing; PDK_ROOT must hold sky130A")
         if not def_path.is_file():
             raise StreamError(f"{def_path} is missing; run block/row.tcl first")
         count = stream(def_path, gds_path)

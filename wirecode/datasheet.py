@@ -34,7 +34,7 @@ NOTES = {
                   "diffusion break.",
                   "Two met1 straps inside the cell join the n and p sides of GN and of DN. They are covered by "
                   "OBS in the LEF.",
-                  "The n and p sides of M meet only through the gate poly of the storage and output inverters, "
+                  "The n and p sides of M meet only through the gate poly of the storage inverter, "
                   "which adds a little poly resistance between the two drains of M.",
                   "The output inverter is 0.42 um / 0.65 um, smaller than the inverter cell's, because Q drives "
                   "the encoder and decoder inputs of its own row and energy per transition counts more than "
@@ -89,7 +89,7 @@ def figure(value):
 
 def _shown(path):
     path = Path(path)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    pdk = template.pdk_root()
     try:
         return str(path.resolve().relative_to(views.ROOT))
     except ValueError:

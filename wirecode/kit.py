@@ -1,8 +1,9 @@
 import functools
-import os
 from pathlib import Path
 
 import numpy
+
+from . import template
 
 
 class KitError(Exception):
@@ -10,7 +11,7 @@ class KitError(Exception):
 
 
 def kit_liberty(corner="tt_025C_1v80"):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = template.pdk_root()
     return root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
 
 

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,14 @@ REQUIRED = (
 
 class TemplateError(Exception):
     pass
+
+
+def pdk_root():
+    """The kit's root from PDK_ROOT; the project names no install folder of its own."""
+    value = os.environ.get("PDK_ROOT")
+    if not value or not (Path(value) / "sky130A").is_dir():
+        raise TemplateError(f"PDK_ROOT ({value or 'unset'}) does not hold sky130A")
+    return Path(value)
 
 
 def load(path=TECH_FILE):

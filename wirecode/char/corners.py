@@ -1,6 +1,6 @@
-import os
 from dataclasses import dataclass
-from pathlib import Path
+
+from .. import template
 
 
 @dataclass(frozen=True)
@@ -48,7 +48,7 @@ set ngbehavior=hsa
 
 
 def models_dir():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    return template.pdk_root() / "sky130A" / "libs.tech" / "combined"
 
 
 def header(corner):
