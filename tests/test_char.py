@@ -107,3 +107,12 @@ def test_output_that_never_settles(tmp_path):
                   slews=(0.05,), loads=(0.0005,))
     with pytest.raises(sim.SimulationError, match="no rise crossing|not settled"):
         sim.measure_arc(arc)
+
+
+def test_signoff_simulates_with_our_options():
+    import tomllib
+    from wirecode.char import corners
+    from wirecode.template import ROOT
+    config = tomllib.loads((ROOT / "signoff" / "wirecode.toml").read_text())
+    assert config["spice"]["options"] == corners.OPTIONS
+    assert f".option {corners.OPTIONS}" in corners.header(CORNERS["tt"])

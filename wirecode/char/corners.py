@@ -39,6 +39,11 @@ MODEL_FILES = (
     "rescap/res_typical__cap_typical__lin.spice",
 )
 
+# ngspice's default gmin of 1e-12 S puts about 1.8 pA across every reverse-biased junction,
+# more than an off n-device leaks at tt, so leakage is simulated with 1e-15 S. signoff's own
+# runs take the same option from [spice] in signoff/wirecode.toml.
+OPTIONS = "gmin=1e-15"
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -59,5 +64,5 @@ def header(corner):
     for pattern in MODEL_FILES:
         path = root / pattern.format(process=corner.process)
         lines.append(f".include {path}")
-    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".option {OPTIONS}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"

@@ -77,12 +77,18 @@ wide as the cores runs the sessions. The inputs are straight ramps.
 | axes | slew 0.01 to 1 ns and load 0.0005 to 0.05 pF, 7 x 7 |
 | internal energy | supply energy over the event, less leakage over the window and, for a rising output, C V^2 of the load |
 | input capacitance | input source charge over the swing at 0.05 ns and 0.002 pF |
-| leakage | operating point per input state; a closed latch holds the D it shows, chosen by a nodeset on Q and on its storage node |
+| leakage | operating point per input state with gmin at 1e-15 S, because the default 1e-12 S adds about 1.8 pA across every reverse-biased junction; a closed latch holds the D it shows, chosen by a nodeset on Q and on its storage node |
 | setup and hold | D against G falling, 3 x 3 (G slew x D slew), bisection of 8 steps from a bracket of one to two D-to-Q delays, widened at most 4 times |
 | pulse width | least high pulse on G that passes D both ways, bisection as above |
 
 A latch is driven through ngspice's pipe mode, so that a search can decide between runs without
-loading the models again.
+loading the models again. signoff re-simulates with the same gmin, set under `[spice]` in
+`signoff/wirecode.toml`.
+
+At tt, beside the kit's cells and read from both Liberty files at 0.05 ns and 0.002 pF (each
+datasheet has the table), `wc_dlat_1` is below `sky130_fd_sc_hd__dlxtp_1` in area, leakage and
+energy per transition. `wc_inv_1` leaks less than `sky130_fd_sc_hd__inv_1` but takes more area and
+about 10% more energy per transition.
 
 ## Template
 

@@ -44,9 +44,9 @@ The cell is 14.4 um2 (4.32 x 3.33 um, 9 sites), from the SIZE in cells/wc_dlat_1
 
 | corner | VDD (V) | temperature (°C) | D to Q rise (ns) | D to Q fall (ns) | D to Q energy (fJ) | G to Q rise (ns) | G to Q fall (ns) | G to Q energy (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0.148 | 0.229 | 18.8 | 0.129 | 0.201 | 16.1 | 32.6 |
-| ss | 1.60 | 100 | 0.243 | 0.381 | 15.0 | 0.210 | 0.344 | 12.9 | 31.6 |
-| ff | 1.95 | -40 | 0.103 | 0.152 | 21.8 | 0.0905 | 0.129 | 18.8 | 48.9 |
+| tt | 1.80 | 25 | 0.148 | 0.229 | 18.8 | 0.129 | 0.201 | 16.1 | 7.59 |
+| ss | 1.60 | 100 | 0.243 | 0.381 | 15.0 | 0.210 | 0.344 | 12.9 | 11.8 |
+| ff | 1.95 | -40 | 0.103 | 0.152 | 21.8 | 0.0905 | 0.129 | 18.8 | 19.5 |
 
 Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states.
 
@@ -57,7 +57,7 @@ Figures from lib/wirecode__tt_025C_1v80.lib, lib/wirecode__ss_100C_1v60.lib and 
 | at tt | wc_dlat_1 | sky130_fd_sc_hd__dlxtp_1 |
 |---|---|---|
 | area (um2) | 14.4 | 15.0 |
-| leakage (pW) | 32.6 | 7.93 |
+| leakage (pW) | 7.59 | 7.93 |
 | D to Q rise (ns) | 0.148 | 0.316 |
 | D to Q fall (ns) | 0.229 | 0.221 |
 | D to Q energy per transition (fJ) | 18.8 | 19.8 |
@@ -77,5 +77,5 @@ The picture shows every layer of the GDS that Magic writes from wc_dlat_1.mag.
 
 - lclayout could not route the latch, so cells/wc_dlat_1/wc_dlat_1.py draws it and the same Magic step finishes it. The layout is nine sites wide, because each device row needs one diffusion break.
 - Two met1 straps inside the cell join the n and p sides of GN and of DN. They are covered by OBS in the LEF.
-- The n and p sides of M meet only through the gate poly of the storage and output inverters, which adds a little poly resistance between the two drains of M.
+- The n and p sides of M meet only through the gate poly of the storage inverter, which adds a little poly resistance between the two drains of M.
 - The output inverter is 0.42 um / 0.65 um, smaller than the inverter cell's, because Q drives the encoder and decoder inputs of its own row and energy per transition counts more than drive here.

@@ -31,9 +31,9 @@ The cell is 4.80 um2 (1.44 x 3.33 um, three sites), from the SIZE in cells/wc_in
 
 | corner | VDD (V) | temperature (°C) | A to Y rise (ns) | A to Y fall (ns) | A to Y energy (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0.0542 | 0.0324 | 2.86 | 4.70 |
-| ss | 1.60 | 100 | 0.0695 | 0.0442 | 2.49 | 7.77 |
-| ff | 1.95 | -40 | 0.0472 | 0.0225 | 3.09 | 8.53 |
+| tt | 1.80 | 25 | 0.0542 | 0.0324 | 2.86 | 1.46 |
+| ss | 1.60 | 100 | 0.0695 | 0.0442 | 2.49 | 5.22 |
+| ff | 1.95 | -40 | 0.0472 | 0.0225 | 3.09 | 4.73 |
 
 Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states.
 
@@ -44,7 +44,7 @@ Figures from lib/wirecode__tt_025C_1v80.lib, lib/wirecode__ss_100C_1v60.lib and 
 | at tt | wc_inv_1 | sky130_fd_sc_hd__inv_1 |
 |---|---|---|
 | area (um2) | 4.80 | 3.75 |
-| leakage (pW) | 4.70 | 5.33 |
+| leakage (pW) | 1.46 | 5.33 |
 | A to Y rise (ns) | 0.0542 | 0.0461 |
 | A to Y fall (ns) | 0.0324 | 0.0328 |
 | A to Y energy per transition (fJ) | 2.86 | 2.61 |
