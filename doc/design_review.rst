@@ -70,7 +70,8 @@ so and names the plan step that will build it, and the same item stands as a row
      - An ``encleak`` bench on ``wc_genc_1`` alone on its own supply: 000 and 111, with Z = 1
        against Z = 0, at every corner. It runs with gmin at 1e-15, and again at 1e-16, and the two
        runs must agree within 10%.
-     - not built yet: plan step 4 (``encleak``).
+     - not built yet: plan step 4 (``encleak``). The Liberty leakage of every built cell is
+       already simulated with gmin at 1e-15 S, in our runs and in signoff's (``[spice]``).
    * - R6
      - medium
      - A row is held at 111 at ss, then the bus goes to 011 and G rises. PP is valid only after each

@@ -112,6 +112,3 @@ def cell(name):
 def built(kind=None):
     return [c for c in CELLS if c.built and (kind is None or c.kind == kind)]
 
-
-def unbuilt():
-    return [c for c in CELLS + BLOCKS if not c.built]

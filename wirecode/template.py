@@ -77,7 +77,6 @@ LI1_AREA = 56100          # li.6, nm^2
 LI1_LICON_END = 80        # li.5
 MCON_SIZE = 170           # ct.1
 NPC_ENCLOSURE = 100       # licon.15
-NPC_WIDTH = 270           # npc.1
 NPC_SPACE = 270           # npc.2
 IMPLANT_ENCLOSURE = 125   # nsd.5a, psd.5a
 IMPLANT_WIDTH = 380       # nsd.1, psd.1

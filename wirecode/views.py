@@ -119,6 +119,8 @@ def _drawn(name, tech, cells_root=None):
     """A cell that lclayout could not route, drawn by the script beside its CDL."""
     import importlib.util
 
+    cdl = netlist.read_cdl(cell_dir(name, cells_root) / f"{name}.cdl", name)
+    netlist.check_ports(cdl, cells.cell(name).port_order)
     script = cell_dir(name, cells_root) / f"{name}.py"
     if not script.is_file():
         raise ViewError(f"{script}: drawing script not found")
@@ -149,7 +151,7 @@ def build(name, build_dir, cells_root=None):
             source = f"cells/{name}/{name}.cdl and lclayout.json (lclayout 0.0.18, tech/sky130_wc.py, wirecode/layout.py, tech/finish.tcl)"
             lef_class = "CORE"
         elif cell.source == "drawn" and cell.kind == "logic":
-            finished = _drawn(name, tech)
+            finished = _drawn(name, tech, cells_root)
             sites = finished.top_cell().bbox().width() // tech.unit_cell_width
             source = f"cells/{name}/{name}.py (KLayout Python) and tech/finish.tcl"
             lef_class = "CORE"

@@ -25,6 +25,10 @@ Nothing else writes into committed paths. `wirecode cells` lists the catalogue, 
 CELL` rebuilds one cell into `build/cells/CELL/` and `make lib` characterises every built cell into
 `build/lib/`.
 
+A cell's datasheet and Verilog delays are read from the committed Liberty, so a new cell is added
+with `make update`, which characterises before it writes them, and the result is committed
+together.
+
 The project needs these tools on PATH, as the `chip` machine has them: `signoff`, Magic 8.3,
 Netgen, OpenROAD, KLayout and Python 3.11, with the SKY130 PDK in `$PDK_ROOT` (`sky130A`).
 
