@@ -116,22 +116,28 @@ def test_bad_wrdata(cases, name, message):
 
 # NGSPICE HAND CHECKS
 
-def test_rc_ramp_delay(tmp_path):
-    resistance, capacitance, vdd = 10e3, 100e-15, 1.8
-    start, ramp = 100e-12, 10e-12
-    waves = _ngspice(tmp_path, f"""rc ramp delay
-vin in 0 pwl(0 0 {start} 0 {start + ramp} {vdd})
+def _rc_deck(title, source, resistance, capacitance, analysis, vectors):
+    return f"""{title}
+vin in 0 {source}
 r1 in out {resistance}
 c1 out 0 {capacitance}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1p 4n 0 2p
-wrdata out.txt v(in) v(out)
+{analysis}
+wrdata out.txt {' '.join(vectors)}
 .endc
 .end
-""", ["v(in)", "v(out)"])
+"""
+
+
+def test_rc_ramp_delay(tmp_path):
+    resistance, capacitance, vdd = 10e3, 100e-15, 1.8
+    start, ramp = 100e-12, 10e-12
+    vectors = ["v(in)", "v(out)"]
+    waves = _ngspice(tmp_path, _rc_deck("rc ramp delay", f"pwl(0 0 {start} 0 {start + ramp} {vdd})",
+                                        resistance, capacitance, "tran 1p 4n 0 2p", vectors), vectors)
     measured = delay(waves["time"], waves["v(in)"], waves["v(out)"], vdd, "rise", "rise")
 
     # After a ramp of length T the output is vdd * (1 - (tau / T) * (exp(T / tau) - 1) * exp(-t / tau))
@@ -146,19 +152,10 @@ wrdata out.txt v(in) v(out)
 def test_rc_charge_energy(tmp_path):
     resistance, capacitance, vdd = 10e3, 100e-15, 1.8
     pulses, width, period = 5, 10e-9, 20e-9
-    waves = _ngspice(tmp_path, f"""rc charge energy
-vin in 0 pulse(0 {vdd} 1n 1p 1p {width} {period})
-r1 in out {resistance}
-c1 out 0 {capacitance}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 10p {pulses * period} 0 10p
-wrdata out.txt v(in) v(out) i(vin)
-.endc
-.end
-""", ["v(in)", "v(out)", "i(vin)"])
+    vectors = ["v(in)", "v(out)", "i(vin)"]
+    waves = _ngspice(tmp_path, _rc_deck("rc charge energy", f"pulse(0 {vdd} 1n 1p 1p {width} {period})",
+                                        resistance, capacitance, f"tran 10p {pulses * period} 0 10p", vectors),
+                     vectors)
 
     # Each phase lasts 10 RC, which leaves under 0.005% of the step before the next edge.
     # Only the high phases are integrated because the source sits at 0 V while it discharges.
