@@ -45,4 +45,4 @@ def test_malformed_cdl_names_file_and_item(cases, case, message):
 def test_sizes_in_microns(cases):
     cdl = netlist.read_cdl(views.cell_dir("wc_inv_1") / "wc_inv_1.cdl", "wc_inv_1")
     sizes = {d.name: (d.width, d.length) for d in cdl.devices}
-    assert sizes == {"MN0": pytest.approx((0.65, 0.15)), "MP0": pytest.approx((1.0, 0.15))}
+    assert sizes == {"MN0": pytest.approx((0.42, 0.15)), "MP0": pytest.approx((0.65, 0.15))}

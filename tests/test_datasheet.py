@@ -29,15 +29,19 @@ def _liberty_entry(path, cell, table, i, j):
 
 # INVERTER PAGE
 def test_inverter_pins(inverter):
-    assert _row(inverter, "A") == ["A", "input", "signal", "2.56"]
+    text = TYPICAL.read_text()
+    pin = text[text.index("cell (wc_inv_1)"):]
+    pin = pin[pin.index("pin (A)"):]
+    capacitance = float(re.search(r"\n\s*capacitance : ([0-9.e-]+);", pin).group(1))
+    assert _row(inverter, "A") == ["A", "input", "signal", datasheet.figure(capacitance * 1e3)]
     assert _row(inverter, "Y")[:3] == ["Y", "output", "`Y = !A`"]
     assert _row(inverter, "VDD")[:3] == ["VDD", "inout", "power rail"]
     assert _row(inverter, "VSS")[:3] == ["VSS", "inout", "ground rail"]
 
 
 def test_inverter_devices(inverter):
-    assert _row(inverter, "MN0") == ["MN0", "nfet_01v8", "0.650", "0.150", "standard"]
-    assert _row(inverter, "MP0") == ["MP0", "pfet_01v8_hvt", "1.00", "0.150", "high"]
+    assert _row(inverter, "MN0") == ["MN0", "nfet_01v8", "0.420", "0.150", "standard"]
+    assert _row(inverter, "MP0") == ["MP0", "pfet_01v8_hvt", "0.650", "0.150", "high"]
 
 
 def test_inverter_area(inverter):

@@ -36,9 +36,8 @@ NOTES = {
                   "OBS in the LEF.",
                   "The n and p sides of M meet only through the gate poly of the storage inverter, "
                   "which adds a little poly resistance between the two drains of M.",
-                  "The output inverter is 0.42 um / 0.65 um, smaller than the inverter cell's, because Q drives "
-                  "the encoder and decoder inputs of its own row and energy per transition counts more than "
-                  "drive here."],
+                  "The output inverter is 0.42 um / 0.65 um, because Q drives the encoder and decoder inputs of "
+                  "its own row and energy per transition counts more than drive here."],
 }
 
 

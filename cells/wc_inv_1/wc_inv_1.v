@@ -12,6 +12,6 @@ module wc_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.0542, 0.0324);
+        (A => Y) = (0.0654, 0.0393);
     endspecify
 endmodule

@@ -91,8 +91,9 @@ loading the models again. signoff re-simulates with the same gmin, set under `[s
 
 At tt, beside the kit's cells and read from both Liberty files at 0.05 ns and 0.002 pF (each
 datasheet has the table), `wc_dlat_1` is below `sky130_fd_sc_hd__dlxtp_1` in area, leakage and
-energy per transition. `wc_inv_1` leaks less than `sky130_fd_sc_hd__inv_1` but takes more area and
-about 10% more energy per transition.
+energy per transition. `wc_inv_1` is below `sky130_fd_sc_hd__inv_1` in leakage and energy per
+transition, and takes more area and more delay, because its devices are 0.42 um and 0.65 um wide
+against the kit's 0.65 um and 1.0 um.
 
 ## Template
 

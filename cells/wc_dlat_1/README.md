@@ -78,4 +78,4 @@ The picture shows every layer of the GDS that Magic writes from wc_dlat_1.mag.
 - lclayout could not route the latch, so cells/wc_dlat_1/wc_dlat_1.py draws it and the same Magic step finishes it. The layout is nine sites wide, because each device row needs one diffusion break.
 - Two met1 straps inside the cell join the n and p sides of GN and of DN. They are covered by OBS in the LEF.
 - The n and p sides of M meet only through the gate poly of the storage inverter, which adds a little poly resistance between the two drains of M.
-- The output inverter is 0.42 um / 0.65 um, smaller than the inverter cell's, because Q drives the encoder and decoder inputs of its own row and energy per transition counts more than drive here.
+- The output inverter is 0.42 um / 0.65 um, because Q drives the encoder and decoder inputs of its own row and energy per transition counts more than drive here.
