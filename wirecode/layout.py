@@ -190,14 +190,14 @@ def finish(raw_gds, cell_name, tech, signal_pins):
     npc = npc.sized(t.NPC_SPACE // 2).sized(-(t.NPC_SPACE // 2))
     shapes(t.NPC).insert(npc)
 
-    li1 = (li1 + _rails(width, tech, t.LI1)).merged()
+    li1 = (li1 + _rails(width, tech)).merged()
     li1 = _enclose_licons(li1, contacts + region["poly_contact"], width, cell_name)
     li1, pins = _pins(li1, _texts(source, raw, RAW["li1_label"]), signal_pins, width, tech, cell_name,
                       contacts + region["poly_contact"])
     _check_area(li1, cell_name)
-    shapes(t.LI1).insert(li1 - _rails(width, tech, t.LI1))
+    shapes(t.LI1).insert(li1 - _rails(width, tech))
     shapes(t.MCON).insert(region["mcon"])
-    shapes(t.MET1).insert(region["met1"] - _rails(width, tech, t.MET1))
+    shapes(t.MET1).insert(region["met1"] - _rails(width, tech))
     for name, (polygon, point) in pins.items():
         # Magic makes a port only of a label inside a rectangle of the pin layer
         for piece in polygon.each():
@@ -207,7 +207,7 @@ def finish(raw_gds, cell_name, tech, signal_pins):
     return layout
 
 
-def _rails(width, tech, layer):
+def _rails(width, tech):
     half = tech.power_rail_width // 2
     return _boxes(db.Box(0, -half, width, half),
                   db.Box(0, tech.unit_cell_height - half, width, tech.unit_cell_height + half))
