@@ -19,6 +19,7 @@ class Cell:
     sites: int = 0               # width of a drawn cell in sites
     latch: dict = None           # Liberty latch group (enable, data_in, clear or preset), and the
                                  # storage net whose level, or inverse (!), Q shows
+    complements: dict = None     # input driven as the inverse of another (legal = "Z ^ ZN")
     rules: tuple = ()            # design rules the cell must keep once it is built
     built: bool = False
 
@@ -66,7 +67,7 @@ CELLS = [
          {"NEG": "A", "OT": "B^C", "OT.three_state": "Z", "COR": "A&ZN"}),
     Cell("wc_gdec_1", "gated decoder, one bit",
          _pins("X NXP NEG OT Z ZN", "NX PP", ("VVDD", "VVSS")),
-         {"NX": "NEG^X", "NX.three_state": "Z", "PP": "!Z&(OT?NX:NXP)"},
+         {"NX": "NEG^X", "NX.three_state": "Z", "PP": "!Z&(OT?NX:NXP)"}, complements={"ZN": "Z"},
          rules=("Characterised and signed off in a fixture whose wc_gsw_1 also carries four more XORs with "
                 "their loads, switching the same way as the cell under test (S2).",
                 "PP leaves through a non-inverting buffer on the real rails after the node that the "

@@ -3,7 +3,7 @@ from pathlib import Path
 import jinja2
 
 from .. import logic
-from . import sequential, sim
+from . import sequential, sim, threestate
 from .errors import CharFailure
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -99,6 +99,16 @@ def cell_view(entry, corner, area):
         g_charge["fall"] = [inputs["G"][sim.CAPACITANCE_POINT[0]]["first"]["charge"]]
         charge["G"] = g_charge
 
+    for output, runs in entry.get("three_state", {}).items():
+        i, j = sim.CAPACITANCE_POINT if len(runs["enable"]) > 1 else (0, 0)
+        for event in runs["enable"][(i, j)].values():
+            for pin, (release, enabling) in event["charges"].items():
+                complement = pin != threestate.control(cell, output, cell.complements or {})[0]
+                rising = event["release_rising"] != complement
+                edges = charge.setdefault(pin, {})
+                edges.setdefault("rise" if rising else "fall", []).append(release)
+                edges.setdefault("fall" if rising else "rise", []).append(enabling)
+
     pins = []
     for pin in cell.inputs:
         if set(charge.get(pin, {})) != {"rise", "fall"}:
@@ -145,6 +155,21 @@ def cell_view(entry, corner, area):
             sense = logic.timing_sense([(a.state, a.sense) for a, _ in runs])
             view["timings"].append({"related_pin": pin, "sense": sense, "type": "combinational", "tables": tables})
             view["powers"].append({"related_pin": pin, "when": None, "tables": powers})
+        released = cell.functions.get(f"{output}.three_state")
+        if released:
+            view["attributes"][1:1] = [("three_state", f'"{released}"')]
+            runs = entry["three_state"][output]
+            view["attributes"].append(("capacitance", number(runs["capacitance"])))
+            enable, _ = threestate.control(cell, output, cell.complements or {})
+            tables = [(name, "delay_7x7", format_values(table(runs["enable"], quantity, edge, sim.SLEWS, sim.LOADS)))
+                      for name, quantity, edge in (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
+                                                   ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))]
+            view["timings"].append({"related_pin": enable, "sense": None, "type": "three_state_enable",
+                                    "tables": tables})
+            tables = [(name, "delay_7x7", format_values(table(runs["disable"], "delay", edge, sim.SLEWS, sim.LOADS)))
+                      for name, edge in (("cell_rise", "rise"), ("cell_fall", "fall"))]
+            view["timings"].append({"related_pin": enable, "sense": None, "type": "three_state_disable",
+                                    "tables": tables})
         if latch:
             enable = cell.latch["enable"]
             tables, powers = _delay_tables([latch["enable_arc"]], sim.SLEWS, sim.LOADS, corner.vdd, average_leakage)

@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from .. import cells, logic
-from . import sequential, sim
+from . import sequential, sim, threestate
 from .corners import CORNERS
 from .errors import CharFailure
 
@@ -30,15 +30,39 @@ def jobs_for(cell, corner, build_dir, extracted_dir):
         latch = [sequential.LatchJob(cell, corner, kind, base / kind, netlist)
                  for kind in ("enable_arc", "setup", "hold", "pulse", "inputs", "leakage")]
         return arcs, latch
-    arcs = []
+    complements = cell.complements or {}
+    arcs, others = [], []
     for output in cell.outputs:
+        released = cell.functions.get(f"{output}.three_state")
+        controls = set()
+        if released:
+            enable, _ = threestate.control(cell, output, complements)
+            controls = {enable} | {c for c, source in complements.items() if source == enable}
+            others += [threestate.ThreeStateJob(cell, corner, output, kind, base / f"{output}_{kind}", netlist,
+                                                complements)
+                       for kind in ("enable", "disable", "capacitance")]
         for pin in cell.inputs:
+            if pin in controls or pin in complements:
+                continue
             for state, sense in logic.sensitizing_states(cell.functions[output], pin, cell.inputs):
+                if not _legal(state, complements, released):
+                    continue
                 folder = base / f"{pin}_{output}_{_state_name(state)}"
                 arcs.append(sim.Arc(cell, corner, pin, output, state, sense, folder, netlist))
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+    states = [state for state in states if _legal(state, complements, None)]
     leakage = sim.Leakage(cell, corner, base / "leakage", netlist, states if cell.inputs else [])
-    return arcs, [leakage]
+    return arcs, [leakage] + others
+
+
+def _legal(state, complements, released):
+    """Complementary pins at opposite levels, and the output driven where it can be released."""
+    for pin, source in complements.items():
+        if pin in state and source in state and state[pin] == state[source]:
+            return False
+    if released and logic.evaluate(logic.parse(released), state):
+        return False
+    return True
 
 
 def _run(job):
@@ -46,6 +70,8 @@ def _run(job):
         return sim.run_arc(job)
     if isinstance(job, sequential.LatchJob):
         return sequential.run(job)
+    if isinstance(job, threestate.ThreeStateJob):
+        return threestate.run(job)
     return sim.run_leakage(job)
 
 
@@ -74,5 +100,7 @@ def characterise(names, corner_names, build_dir, extracted_dir, workers=None):
             entry["leakage"] = entry["latch"]["leakage"]
         else:
             entry["leakage"] = list(zip(others[0].states, results[id(others[0])]))
+            for job in others[1:]:
+                entry.setdefault("three_state", {}).setdefault(job.output, {})[job.kind] = results[id(job)]
         out.setdefault(corner_name, []).append(entry)
     return out

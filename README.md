@@ -84,6 +84,9 @@ wide as the cores runs the sessions. The inputs are straight ramps.
 | leakage | operating point per input state with gmin at 1e-15 S, because the default 1e-12 S adds about 1.8 pA across every reverse-biased junction; a closed latch holds the D it shows, chosen by a nodeset on Q and on its storage node |
 | setup and hold | D against G falling, 3 x 3 (G slew x D slew), bisection of 8 steps from a bracket of one to two D-to-Q delays, widened at most 4 times |
 | pulse width | least high pulse on G that passes D both ways, bisection as above |
+| three-state enable | control pin at 50% to output at 50%, the output starting at the other rail, 7 x 7 |
+| three-state disable | control pin at 50% to the released output moving 10% of the swing, pulled toward the other rail through 100 kohm from the control's 50% point, 7 x 7 |
+| released output capacitance | charge from a source that ramps the released pin, over the swing |
 
 A latch is driven through ngspice's pipe mode, so that a search can decide between runs without
 loading the models again. signoff re-simulates with the same gmin, set under `[spice]` in
