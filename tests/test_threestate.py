@@ -80,9 +80,9 @@ def test_off_capacitance_against_a_second_simulation(tmp_path, cases):
     assert 0.0001 < measured < 0.005
 
 
-def test_three_state_groups_in_liberty():
+def _synthetic(release_rising):
     corner = CORNERS["tt"]
-    charges = {"charges": {"EN": [2e-15, 2e-15], "ENB": [1e-15, 1e-15]}, "release_rising": False}
+    charges = {"charges": {"EN": [2e-15, 2e-15], "ENB": [1e-15, 1e-15]}, "release_rising": release_rising}
     table = {(i, j): {"rise": {"delay": 0.1, "transition": 0.05} | charges,
                       "fall": {"delay": 0.2, "transition": 0.06} | charges}
              for i in range(len(sim.SLEWS)) for j in range(len(sim.LOADS))}
@@ -91,9 +91,12 @@ def test_three_state_groups_in_liberty():
                            for edge in ("rise", "fall")}
                   for i in range(len(sim.SLEWS)) for j in range(len(sim.LOADS))}
     arc = sim.Arc(TINV, corner, "A", "Y", {"EN": 1, "ENB": 0}, "negative", None, None)
-    entry = {"cell": TINV, "arcs": [(arc, arc_points)], "leakage": [({"A": 0, "EN": 1, "ENB": 0}, 0.001)],
-             "three_state": {"Y": {"enable": table, "disable": table, "capacitance": 0.0021}}}
-    view = liberty.cell_view(entry, corner, 5.0)
+    return {"cell": TINV, "arcs": [(arc, arc_points)], "leakage": [({"A": 0, "EN": 1, "ENB": 0}, 0.001)],
+            "three_state": {"Y": {"enable": table, "disable": table, "capacitance": 0.0021}}}
+
+
+def test_three_state_groups_in_liberty():
+    view = liberty.cell_view(_synthetic(False), CORNERS["tt"], 5.0)
     output = next(pin for pin in view["pins"] if pin["name"] == "Y")
     assert ("three_state", '"!EN"') in output["attributes"]
     assert ("capacitance", "0.0021") in output["attributes"]
@@ -106,19 +109,7 @@ def test_three_state_groups_in_liberty():
 def test_three_state_library_reads_back():
     from liberty.parser import parse_liberty
 
-    corner = CORNERS["tt"]
-    charges = {"charges": {"EN": [2e-15, 2e-15], "ENB": [1e-15, 1e-15]}, "release_rising": True}
-    table = {(i, j): {"rise": {"delay": 0.1, "transition": 0.05} | charges,
-                      "fall": {"delay": 0.2, "transition": 0.06} | charges}
-             for i in range(len(sim.SLEWS)) for j in range(len(sim.LOADS))}
-    arc_points = {(i, j): {edge: {"delay": 0.1, "transition": 0.05, "energy": 0.01, "window": 3.0,
-                                  "input_charge": 2e-15, "input_edge": "rise" if edge == "fall" else "fall"}
-                           for edge in ("rise", "fall")}
-                  for i in range(len(sim.SLEWS)) for j in range(len(sim.LOADS))}
-    arc = sim.Arc(TINV, corner, "A", "Y", {"EN": 1, "ENB": 0}, "negative", None, None)
-    entry = {"cell": TINV, "arcs": [(arc, arc_points)], "leakage": [({"A": 0, "EN": 1, "ENB": 0}, 0.001)],
-             "three_state": {"Y": {"enable": table, "disable": table, "capacitance": 0.0021}}}
-    library = parse_liberty(liberty.render(corner, [entry], {"tinv": 5.0}))
+    library = parse_liberty(liberty.render(CORNERS["tt"], [_synthetic(True)], {"tinv": 5.0}))
     pin = [p for p in library.get_groups("cell")[0].get_groups("pin") if str(p.args[0]) == "Y"][0]
     assert str(pin["three_state"]).strip('"') == "!EN"
     kinds = sorted(str(t["timing_type"]) for t in pin.get_groups("timing"))

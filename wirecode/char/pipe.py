@@ -2,6 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import measure
 from .errors import CharFailure
 from .corners import SPICEINIT
 
@@ -26,6 +27,7 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.count = 0
         self.runs = 0
+        self.command("set wr_singlescale", "set wr_vecnames", "option numdgt=8")
 
     def command(self, *lines):
         """Send commands and return what they printed, prompts left out."""
@@ -58,6 +60,14 @@ class Session:
         self.command(*alters, f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}",
                      f"wrdata {path.name} {' '.join(vectors)}", "destroy all")
         return path
+
+    def waves(self, name, stop, step, vectors, alters=()):
+        """One transient in ns after the alters; its vectors, with time in ns."""
+        path = self.transient(name, (stop + 0.1) * 1e-9, step * 1e-9, vectors, alters)
+        wave = measure.read_wrdata(path, vectors)
+        wave["time"] = wave["time"] * 1e9
+        path.unlink()
+        return wave
 
     def close(self):
         if self.process.poll() is None:

@@ -49,20 +49,15 @@ class Bench:
         self.job = job
         self.vdd = job.corner.vdd
         self.session = Session(job.folder, deck(job))
-        self.session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=8")
         self.count = 0
 
     def run(self, d_points, g_points, stop, load=CONSTRAINT_LOAD, step=0.01):
         self.count += 1
         d = [(t, level * self.vdd) for t, level in d_points]
         g = [(t, level * self.vdd) for t, level in g_points]
-        path = self.session.transient(f"run_{self.count}", (stop + 0.1) * 1e-9, step * 1e-9, VECTORS,
-                                      [f"alter @vd[pwl] = {pwl(d)}", f"alter @vg[pwl] = {pwl(g)}",
-                                       f"alter cload = {load * 1e-12:.6e}"])
-        wave = measure.read_wrdata(path, VECTORS)
-        wave["time"] = wave["time"] * 1e9
-        path.unlink()
-        return wave
+        return self.session.waves(f"run_{self.count}", stop, step, VECTORS,
+                                  [f"alter @vd[pwl] = {pwl(d)}", f"alter @vg[pwl] = {pwl(g)}",
+                                   f"alter cload = {load * 1e-12:.6e}"])
 
     def close(self):
         self.session.close()

@@ -90,7 +90,6 @@ class Bench:
         self.enable, self.off = control(job.cell, job.output, job.complements)
         self.states = data_states(job.cell, job.output, self.enable, job.complements)
         self.session = Session(job.folder, deck(job))
-        self.session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=8")
         self.count = 0
 
     def run(self, waves, stop, step, load=None, vectors=None):
@@ -112,11 +111,7 @@ class Bench:
         if load is not None:
             alters.append(f"alter cload = {load * 1e-12:.6e}")
         vectors = vectors or [f"v({self.enable.lower()})", f"v({self.job.output.lower()})"]
-        path = self.session.transient(f"run_{self.count}", (stop + 0.1) * 1e-9, step * 1e-9, vectors, alters)
-        wave = measure.read_wrdata(path, vectors)
-        wave["time"] = wave["time"] * 1e9
-        path.unlink()
-        return wave
+        return self.session.waves(f"run_{self.count}", stop, step, vectors, alters)
 
     def close(self):
         self.session.close()
