@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from wirecode.char.measure import (MeasureError, crossing, delay, integral, read_wrdata,
+from wirecode.char.measure import (MeasureError, crossing, delay, event_delay, integral, read_wrdata,
                                    supply_energy, transition)
 
 NS = 1e-9
@@ -164,3 +164,23 @@ def test_rc_charge_energy(tmp_path):
         rise = 1e-9 + pulse * period
         energy += supply_energy(waves["time"], waves["i(vin)"], vdd, rise, rise + 1e-12 + width)
     assert energy == pytest.approx(pulses * capacitance * vdd**2, rel=0.02)
+
+
+def test_event_delay_may_be_negative():
+    # the output falls through 50% at 1.3 ns, before the slow input rises through it at 1.5 ns
+    time = np.linspace(0.0, 3.0, 3001)
+    source = np.interp(time, [1.0, 2.0], [0.0, 1.8])
+    target = np.interp(time, [1.2, 1.4], [1.8, 0.0])
+    assert event_delay(time, source, target, 1.8, "rise", "fall", 0.5) == pytest.approx(-0.2, abs=1e-3)
+    with pytest.raises(MeasureError):
+        delay(time, source, target, 1.8, "rise", "fall", 0.5)
+
+
+def test_event_delay_positive_and_own_thresholds():
+    time = np.linspace(0.0, 3.0, 3001)
+    source = np.interp(time, [1.0, 1.2], [1.8, 0.0])
+    target = np.interp(time, [1.5, 2.5], [0.0, 1.8])
+    # source at 50% at 1.1 ns, target at 10% at 1.6 ns
+    assert event_delay(time, source, target, 1.8, "fall", "rise", 0.5, target_pct=10) == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(MeasureError):
+        event_delay(time, source, target, 1.8, "fall", "rise", 2.6)

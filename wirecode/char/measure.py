@@ -105,6 +105,16 @@ def delay(time, source, target, vdd, source_edge, target_edge, after=0.0,
     return stop - start
 
 
+def event_delay(time, source, target, vdd, source_edge, target_edge, after,
+                source_pct=50.0, target_pct=50.0):
+    """Delay of one event: both crossings searched from `after`, the start of the event.
+
+    A slow input can take the output through its threshold first, so the delay may be negative."""
+    stop = crossing(time, target, vdd * target_pct / 100.0, target_edge, after)
+    start = crossing(time, source, vdd * source_pct / 100.0, source_edge, after)
+    return stop - start
+
+
 def transition(time, values, vdd, edge, after=0.0, lower_pct=20.0, upper_pct=80.0):
     if not lower_pct < upper_pct:
         raise MeasureError(f"lower level {lower_pct:g}% is not below upper level {upper_pct:g}%")

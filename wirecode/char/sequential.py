@@ -208,8 +208,7 @@ def enable_arc(job, slews=sim.SLEWS, loads=sim.LOADS):
             for out_edge, middle, end in (("rise", first, fall - ramp / 2 - 0.05), ("fall", second, stop)):
                 start = middle - ramp / 2 - 0.05
                 try:
-                    delay = (measure.crossing(time, wave["v(q)"], bench.vdd / 2, out_edge, after=start)
-                             - measure.crossing(time, wave["v(g)"], bench.vdd / 2, "rise", after=start))
+                    delay = measure.event_delay(time, wave["v(g)"], wave["v(q)"], bench.vdd, "rise", out_edge, start)
                     slope = measure.transition(time, wave["v(q)"], bench.vdd, out_edge, after=start,
                                                lower_pct=sim.LOWER, upper_pct=sim.UPPER)
                 except measure.MeasureError as error:

@@ -148,11 +148,8 @@ def measure_arc(arc):
         for in_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, stop)):
             out_edge = in_edge if out_rise_first else ("fall" if in_edge == "rise" else "rise")
             try:
-                # a slow ramp can take the output through its threshold before the input's, so
-                # both crossings are searched from the start of the event and the delay may be negative
-                level = vdd * MIDDLE / 100.0
-                delay = (measure.crossing(time, wave[f"v({output})"], level, out_edge, after=start - 0.5)
-                         - measure.crossing(time, wave[f"v({pin})"], level, in_edge, after=start - 0.5))
+                delay = measure.event_delay(time, wave[f"v({pin})"], wave[f"v({output})"], vdd, in_edge,
+                                            out_edge, start - 0.5, MIDDLE, MIDDLE)
                 slope = measure.transition(time, wave[f"v({output})"], vdd, out_edge, after=start - 0.5,
                                            lower_pct=LOWER, upper_pct=UPPER)
             except measure.MeasureError as error:

@@ -161,11 +161,9 @@ def enable(job):
                     current = wave[f"i(v{pin.lower()})"]
                     charges[pin] = [abs(measure.integral(wave["time"] * 1e-9, current, a * 1e-9, b * 1e-9))
                                     for a, b in ((0.5, change), (start - ramp, stop))]
-                level = bench.vdd / 2
                 try:
-                    delay = (measure.crossing(wave["time"], out, level, edge, after=start - ramp)
-                             - measure.crossing(wave["time"], control_wave, level, "rise" if on else "fall",
-                                                after=start - ramp))
+                    delay = measure.event_delay(wave["time"], control_wave, out, bench.vdd,
+                                                "rise" if on else "fall", edge, start - ramp)
                     slope = measure.transition(wave["time"], out, bench.vdd, edge, after=start - ramp,
                                                lower_pct=sim.LOWER, upper_pct=sim.UPPER)
                 except measure.MeasureError as error:
@@ -203,9 +201,9 @@ def disable(job):
                 # leaving 1 is the 1-to-Z arc, which Liberty keeps in cell_fall
                 edge = "fall" if level else "rise"
                 try:
-                    delay = (measure.crossing(wave["time"], out, threshold, edge, after=start - ramp)
-                             - measure.crossing(wave["time"], control_wave, bench.vdd / 2,
-                                                "fall" if on else "rise", after=start - ramp))
+                    delay = measure.event_delay(wave["time"], control_wave, out, bench.vdd,
+                                                "fall" if on else "rise", edge, start - ramp,
+                                                target_pct=100 * threshold / bench.vdd)
                 except measure.MeasureError as error:
                     raise ThreeStateError(f"{job.folder} point {i} {j}: {error}") from None
                 events[edge] = {"delay": delay}
