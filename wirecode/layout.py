@@ -47,7 +47,9 @@ def _texts(layout, cell, spec):
 
 
 # TEMPLATE BANDS
-def draw_bands(shapes, width, tech, islands=()):
+# Shapes are plain (layer, points) and (layer, text, x, y), so the KLayout pass here and the
+# gdstk helpers in draw.py insert the same geometry.
+def band_shapes(width, tech, islands=()):
     """Wells, implant bands, markers and rails for a cell of the given width (nm).
 
     An island is (implant, box): that implant inside the box, cut out of the
@@ -55,7 +57,7 @@ def draw_bands(shapes, width, tech, islands=()):
     """
     height = tech.unit_cell_height
     split = tech.implant_split
-    shapes(t.NWELL).insert(db.Box(0, tech.nwell_bottom, width, height + tech.nwell_overhang))
+    polygons = [(t.NWELL, _corners(0, tech.nwell_bottom, width, height + tech.nwell_overhang))]
     bands = {
         t.NSDM: db.Region(db.Box(0, 0, width, split)),
         t.PSDM: db.Region(db.Box(0, split, width, height)),
@@ -66,25 +68,61 @@ def draw_bands(shapes, width, tech, islands=()):
             bands[layer] -= db.Region(box)
         bands[implant] += db.Region(box)
     for layer, region in bands.items():
-        shapes(layer).insert(region.merged())
-    _draw_frame(shapes, width, tech)
+        polygons += [(layer, points) for points in _outlines(region)]
 
-
-def _draw_frame(shapes, width, tech):
-    height = tech.unit_cell_height
-    shapes(t.STDCELL).insert(db.Box(0, 0, width, height))
-    shapes(t.BOUNDARY).insert(db.Box(0, 0, width, height))
-
-    half = tech.power_rail_width // 2
-    for y, net in ((0, "VSS"), (height, "VDD")):
-        rail = db.Box(0, y - half, width, y + half)
-        shapes(t.LI1).insert(rail)
-        shapes(t.MET1).insert(rail)
-        shapes(t.MET1_PIN).insert(rail)
-        shapes(t.MET1_LABEL).insert(db.Text(net, db.Trans(width // 2, y)))
+    polygons.append((t.STDCELL, _corners(0, 0, width, height)))
+    polygons.append((t.BOUNDARY, _corners(0, 0, width, height)))
+    labels = []
+    m = t.MCON_SIZE // 2
+    for (net, y), rail in zip((("VSS", 0), ("VDD", height)), rail_boxes(width, tech)):
+        for layer in (t.LI1, t.MET1, t.MET1_PIN):
+            polygons.append((layer, _corners(*rail)))
+        labels.append((t.MET1_LABEL, net, width // 2, y))
         for x in range(tech.track_offset_x, width, tech.track_pitch_x):
-            m = t.MCON_SIZE // 2
-            shapes(t.MCON).insert(db.Box(x - m, y - m, x + m, y + m))
+            polygons.append((t.MCON, _corners(x - m, y - m, x + m, y + m)))
+    return polygons, labels
+
+
+def rail_boxes(width, tech):
+    """VSS and VDD rails as (left, bottom, right, top)."""
+    half = tech.power_rail_width // 2
+    height = tech.unit_cell_height
+    return [(0, -half, width, half), (0, height - half, width, height + half)]
+
+
+def npc_shapes(licons):
+    """npc over poly licons given as (left, bottom, right, top), with pieces closer than npc.2 merged."""
+    npc = _boxes(*(db.Box(*box) for box in licons)).sized(t.NPC_ENCLOSURE)
+    npc = npc.sized(t.NPC_SPACE // 2).sized(-(t.NPC_SPACE // 2))
+    return _outlines(npc)
+
+
+def diffusion_limits(tech):
+    """Highest top of n-diffusion and lowest bottom of p-diffusion the bands allow."""
+    top_n = min(tech.implant_split - t.IMPLANT_ENCLOSURE, tech.nwell_bottom - t.NWELL_NDIFF_SPACE)
+    bottom_p = max(tech.implant_split + t.IMPLANT_ENCLOSURE, tech.nwell_bottom + t.NWELL_PDIFF_ENCLOSURE)
+    return top_n, bottom_p
+
+
+def _corners(left, bottom, right, top):
+    return [(left, bottom), (right, bottom), (right, top), (left, top)]
+
+
+def _outlines(region):
+    # a hole is resolved into a cut line, as GDS holds no holes
+    return [[(p.x, p.y) for p in polygon.resolved_holes().each_point_hull()] for polygon in region.merged().each()]
+
+
+def draw_bands(shapes, width, tech, islands=()):
+    polygons, labels = band_shapes(width, tech, islands)
+    _insert(shapes, polygons)
+    for layer, text, x, y in labels:
+        shapes(layer).insert(db.Text(text, db.Trans(x, y)))
+
+
+def _insert(shapes, polygons):
+    for layer, points in polygons:
+        shapes(layer).insert(db.Polygon([db.Point(x, y) for x, y in points]))
 
 
 def _new_layout(name):
@@ -186,9 +224,8 @@ def finish(raw_gds, cell_name, tech, signal_pins):
     shapes(t.DIFF).insert(diff)
     shapes(t.POLY).insert(region["poly"])
     shapes(t.LICON).insert(contacts + region["poly_contact"])
-    npc = region["poly_contact"].sized(t.NPC_ENCLOSURE)
-    npc = npc.sized(t.NPC_SPACE // 2).sized(-(t.NPC_SPACE // 2))
-    shapes(t.NPC).insert(npc)
+    poly_licons = [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region["poly_contact"].each())]
+    _insert(shapes, [(t.NPC, points) for points in npc_shapes(poly_licons)])
 
     li1 = (li1 + _rails(width, tech)).merged()
     li1 = _enclose_licons(li1, contacts + region["poly_contact"], width, cell_name)
@@ -208,9 +245,7 @@ def finish(raw_gds, cell_name, tech, signal_pins):
 
 
 def _rails(width, tech):
-    half = tech.power_rail_width // 2
-    return _boxes(db.Box(0, -half, width, half),
-                  db.Box(0, tech.unit_cell_height - half, width, tech.unit_cell_height + half))
+    return _boxes(*(db.Box(*box) for box in rail_boxes(width, tech)))
 
 
 def _trim(diff, width, tech):
@@ -296,16 +331,14 @@ def _enclose_licons(li1, licons, width, cell_name):
 
 
 def _check_bands(ndiff, pdiff, tech, cell_name):
-    top_n = tech.implant_split - t.IMPLANT_ENCLOSURE
-    top_n = min(top_n, tech.nwell_bottom - t.NWELL_NDIFF_SPACE)
-    bottom_p = max(tech.implant_split + t.IMPLANT_ENCLOSURE, tech.nwell_bottom + t.NWELL_PDIFF_ENCLOSURE)
+    top_n, bottom_p = diffusion_limits(tech)
     if not ndiff.is_empty() and ndiff.bbox().top > top_n:
         raise FinishError(f"{cell_name}: n-diffusion reaches y = {ndiff.bbox().top} nm, above the limit {top_n} nm")
     if not pdiff.is_empty() and pdiff.bbox().bottom < bottom_p:
         raise FinishError(f"{cell_name}: p-diffusion starts at y = {pdiff.bbox().bottom} nm, below the limit {bottom_p} nm")
 
 
-def _crossings(width, tech):
+def crossings(width, tech):
     for x in range(tech.track_offset_x, width, tech.track_pitch_x):
         for y in range(tech.track_offset_y + tech.track_pitch_y, tech.unit_cell_height - tech.track_pitch_y + 1,
                        tech.track_pitch_y):
@@ -349,7 +382,7 @@ def _pins(li1, labels, signal_pins, width, tech, cell_name, contacts):
 
 
 def _access(polygons, width, tech):
-    return [(x, y) for x, y in _crossings(width, tech) if (db.Region(_square(x, y)) - polygons).is_empty()]
+    return [(x, y) for x, y in crossings(width, tech) if (db.Region(_square(x, y)) - polygons).is_empty()]
 
 
 def _extend(polygons, others, width, tech):
@@ -360,7 +393,7 @@ def _extend(polygons, others, width, tech):
               for y in range(bbox.bottom + half, bbox.top - half + 1, 5)
               if (db.Region(_square(x, y)) - polygons).is_empty()]
     best = None
-    for x, y in _crossings(width, tech):
+    for x, y in crossings(width, tech):
         for sx, sy in starts:
             for corner in ((sx, y), (x, sy)):
                 patch = db.Region()

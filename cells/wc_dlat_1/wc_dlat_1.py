@@ -1,8 +1,8 @@
 # wc_dlat_1 is drawn here because lclayout could not route the latch.
-import klayout.db as db
+import gdstk
 
 from wirecode import template as t
-from wirecode.layout import draw_bands
+from wirecode.draw import bands, contact, mcons, pin, poly_pads, strip, to_layout, wires
 
 SITES = 9
 
@@ -10,20 +10,21 @@ SITES = 9
 # (two columns), storage inverter, then after a diffusion break the output inverter.
 # Every length is in nm.
 
-# DIFFUSION
+# DIFFUSION: gate columns, then the strip
 NDIFF = [
-    (140, 400, 3220, 820),       # GN | G | VSS | D | DN | G | M | GN | KN | MB | VSS | M | MB
-    (3500, 400, 4185, 820),      # VSS | M | Q
+    ((1, 2, 3, 4, 5, 6), (140, 400, 3220, 820)),   # GN | G | VSS | D | DN | G | M | GN | KN | MB | VSS | M | MB
+    ((8,), (3500, 400, 4185, 820)),                # VSS | M | Q
 ]
 # The 0.42 um keeper and MB pull-ups share diffusion with 0.55 um neighbours. Each step
 # keeps 0.25 um of diffusion past the wider gate (poly.7) and 0.075 um from the narrower
 # gate's end cap (poly.4).
 PDIFF = [
-    (140, 2380, 1770, 2930),
-    (1770, 2510, 2555, 2930),
-    (2555, 2380, 3220, 2930),
-    (3500, 2280, 4185, 2930),
+    ((1, 2, 3), (140, 2380, 1770, 2930)),
+    ((4, 5), (1770, 2510, 2555, 2930)),
+    ((6,), (2555, 2380, 3220, 2930)),
+    ((8,), (3500, 2280, 4185, 2930)),
 ]
+GATE_EXTENSION = 130             # poly.8, gate poly past the diffusion
 
 # POLY
 POLY = [
@@ -39,24 +40,25 @@ POLY = [
     (2955, 1140, 3765, 1290),    # M across the break
     (3765, 270, 3915, 3060),     # M
 ]
-# pad around each poly licon: licon centre, then enclosure in x and in y
+# pad around each poly licon: licon centre, enclosure in x and in y, then the axis
+# along which li1 runs past the licon
 POLY_CONTACTS = [
-    (480, 1665, 50, 80),         # G
-    (960, 1295, 50, 80),         # D
-    (1440, 2060, 50, 80),        # GN
-    (1920, 1095, 80, 50),        # GN
-    (1920, 1665, 50, 80),        # G
-    (2400, 1625, 50, 80),        # MB
-    (2880, 1095, 50, 80),        # M, from the n side
-    (2880, 2060, 50, 80),        # M, from the p side
+    (480, 1665, 50, 80, "x"),    # G
+    (960, 1295, 50, 80, "x"),    # D
+    (1440, 2060, 50, 80, "x"),   # GN
+    (1920, 1095, 80, 50, "y"),   # GN
+    (1920, 1665, 50, 80, "y"),   # G
+    (2400, 1625, 50, 80, "x"),   # MB
+    (2880, 1095, 50, 80, "y"),   # M, from the n side
+    (2880, 2060, 50, 80, "y"),   # M, from the p side
 ]
 
-# DIFFUSION CONTACTS (centres)
+# DIFFUSION CONTACTS: centre and li1 axis
 DIFF_CONTACTS = [
-    (265, 575), (720, 525), (1180, 525), (1700, 525), (2640, 525), (3095, 545),
-    (3625, 545), (4060, 575),
-    (265, 2755), (720, 2805), (1180, 2755), (1700, 2755), (2640, 2805), (3095, 2755),
-    (3625, 2755), (4060, 2755),
+    (265, 575, "y"), (720, 525, "y"), (1180, 525, "x"), (1700, 525, "x"), (2640, 525, "y"),
+    (3095, 545, "x"), (3625, 545, "y"), (4060, 575, "y"),
+    (265, 2755, "y"), (720, 2805, "y"), (1180, 2755, "x"), (1700, 2755, "x"), (2640, 2805, "y"),
+    (3095, 2755, "x"), (3625, 2755, "y"), (4060, 2755, "y"),
 ]
 
 # LI1
@@ -89,63 +91,22 @@ MET1 = [(150, 430, 380, 2900), (1065, 380, 1295, 2900)]
 PINS = [("D", 720, 1295), ("G", 720, 1665), ("Q", 4080, 1665)]
 
 
-def _square(x, y, size):
-    half = size // 2
-    return db.Box(x - half, y - half, x + half, y + half)
-
-
 def draw(name, tech):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
+    cell = gdstk.Cell(name)
+    bands(cell, SITES * tech.unit_cell_width, tech)
 
-    def shapes(spec):
-        return cell.shapes(layout.layer(*spec))
+    for side, table in (("n", NDIFF), ("p", PDIFF)):
+        for columns, box in table:
+            strip(cell, side, columns, box, GATE_EXTENSION, tech)
+    wires(cell, t.POLY, POLY)
+    poly_pads(cell, POLY_CONTACTS)
+    for x, y, axis in DIFF_CONTACTS:
+        contact(cell, x, y, axis)
 
-    width = SITES * tech.unit_cell_width
-    draw_bands(shapes, width, tech)
-
-    diffusion = db.Region()
-    for box in NDIFF + PDIFF:
-        diffusion.insert(db.Box(*box))
-    shapes(t.DIFF).insert(diffusion.merged())
-
-    poly = db.Region()
-    for box in POLY:
-        poly.insert(db.Box(*box))
-    poly_licons = db.Region()
-    for x, y, enclosure_x, enclosure_y in POLY_CONTACTS:
-        licon = _square(x, y, t.LICON_SIZE)
-        poly_licons.insert(licon)
-        poly.insert(licon.enlarged(enclosure_x, enclosure_y))
-    shapes(t.POLY).insert(poly.merged())
-
-    licons = poly_licons.dup()
-    for x, y in DIFF_CONTACTS:
-        licons.insert(_square(x, y, t.LICON_SIZE))
-    shapes(t.LICON).insert(licons)
-
-    # npc pieces closer than npc.2 are merged, as the finishing pass does
-    npc = poly_licons.sized(t.NPC_ENCLOSURE)
-    npc = npc.sized(t.NPC_SPACE // 2).sized(-(t.NPC_SPACE // 2))
-    shapes(t.NPC).insert(npc)
-
-    nets = {}
-    for net, boxes in LI1.items():
-        region = db.Region()
-        for box in boxes:
-            region.insert(db.Box(*box))
-        nets[net] = region.merged()
-        shapes(t.LI1).insert(nets[net])
-
-    for x, y in MCONS:
-        shapes(t.MCON).insert(_square(x, y, t.MCON_SIZE))
-    for box in MET1:
-        shapes(t.MET1).insert(db.Box(*box))
-
-    for pin, x, y in PINS:
-        for polygon in nets[pin].each():
-            for trapezoid in polygon.decompose_trapezoids():
-                shapes(t.LI1_PIN).insert(trapezoid.bbox())
-        shapes(t.LI1_LABEL).insert(db.Text(pin, db.Trans(x, y)))
-    return layout
+    for boxes in LI1.values():
+        wires(cell, t.LI1, boxes)
+    mcons(cell, MCONS)
+    wires(cell, t.MET1, MET1)
+    for net, x, y in PINS:
+        pin(cell, net, LI1[net], x, y, tech)
+    return to_layout(cell)
