@@ -31,16 +31,28 @@ $(VENV)/installed: requirements.txt pyproject.toml
 
 views: venv
 	$(BIN)/wirecode --build $(BUILD) views
+	$(BIN)/wirecode --build $(BUILD) kit-rows $(BUILD)/kit/kit.toml
 
-# the characteriser reads the very netlists that signoff simulates
+# the characteriser reads the very netlists that signoff simulates, and the kit bench reads the
+# kit's counterparts extracted by the same command
 lib: venv
 	signoff extract signoff/wirecode.toml
+	signoff extract signoff/wirecode.toml $$($(BIN)/wirecode kit-cells) --to $(BUILD)/kit
 	$(BIN)/wirecode --build $(BUILD) char
 
+# doc/kit.csv feeds the datasheets before signoff runs, so it is compared with the fresh kit bench
+# afterwards; signoff's verdict is printed again as the last line
 signoff:
-	$(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.txt; exit $${PIPESTATUS[0]}
+	$(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.txt; status=$${PIPESTATUS[0]}; \
+	$(BIN)/wirecode --build $(BUILD) kit-check || status=1; \
+	tail -n 1 $(BUILD)/signoff.txt; exit $$status
 
-update: views lib
+# the datasheets read the kit table, so it is taken from a fresh kit bench before they are written
+update: venv
+	$(BIN)/wirecode --build $(BUILD) views --layout
+	$(MAKE) --no-print-directory lib
+	$(BIN)/wirecode kit-rows signoff/kit.toml
+	$(SIGNOFF) --only spec
 	$(BIN)/wirecode --build $(BUILD) update
 
 clean:

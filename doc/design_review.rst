@@ -189,4 +189,8 @@ so and names the plan step that will build it, and the same item stands as a row
        would still end SIGNOFF PASS.
      - Bind the gated-to-baseline energy ratio below 1.00 at the 25% share. Bind energy per
        transition below the kit counterpart for the compared cells. List any miss as pending.
-     - not built yet: plan step 8 (energy study and kit comparison).
+     - Kit half: the ``kit`` bench with the binding rows ``dlat_d_q_energy_ratio`` and
+       ``dlat_g_q_energy_ratio`` (``wc_dlat_1`` against ``sky130_fd_sc_hd__dlxtp_1``) at tt, ss
+       and ff, met in the run that wrote ``doc/kit.csv`` (0.72 and 0.53 at tt). The XOR and OAI
+       pairs wait for ``wc_cdec_1`` and ``wc_ndec_1`` (plan step 7). Energy half: not built yet,
+       plan step 8 (energy study).

@@ -1,6 +1,6 @@
 # Magic half of the finishing pass: reads the finished GDS of one cell and
 # writes its .mag and LEF with the catalogue's port order and LEF properties.
-# Run by wirecode/views.py with WC_CELL, WC_GDS, WC_DIR, WC_PORTS, WC_SITE, WC_CLASS
+# Run by wirecode/layout_views.py with WC_CELL, WC_GDS, WC_DIR, WC_PORTS, WC_SITE, WC_CLASS
 # and WC_BBOX (lambda) in the environment.
 
 set cell $env(WC_CELL)

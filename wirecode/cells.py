@@ -9,6 +9,13 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Kit:
+    cell: str                    # counterpart in sky130_fd_sc_hd, compared in the kit bench
+    pins: dict                   # our signal pin to the kit's
+    short: str                   # prefix of the kit bench's figures
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     role: str
@@ -17,10 +24,13 @@ class Cell:
     kind: str = "logic"          # logic, physical, block
     source: str = "lclayout"     # lclayout, drawn, generated
     sites: int = 0               # width of a drawn cell in sites
+    drawer: str = None           # function of wirecode/layout.py that draws a physical cell
+    lef_class: str = "CORE"      # CORE, CORE WELLTAP, CORE SPACER
     latch: dict = None           # Liberty latch group (enable, data_in, clear or preset), and the
                                  # storage net whose level, or inverse (!), Q shows
     complements: dict = None     # input driven as the inverse of another (legal = "Z ^ ZN")
     rules: tuple = ()            # design rules the cell must keep once it is built
+    kit: Kit = None
     built: bool = False
 
     @property
@@ -51,11 +61,13 @@ def _pins(inputs, outputs, inouts=()):
 
 # CATALOGUE
 CELLS = [
-    Cell("wc_inv_1", "inverter", _pins("A", "Y"), {"Y": "!A"}, built=True),
+    Cell("wc_inv_1", "inverter", _pins("A", "Y"), {"Y": "!A"}, built=True,
+         kit=Kit("sky130_fd_sc_hd__inv_1", {"A": "A", "Y": "Y"}, "inv")),
     Cell("wc_buf_1", "buffer", _pins("A", "X"), {"X": "A"}),
     Cell("wc_buf_4", "buffer", _pins("A", "X"), {"X": "A"}),
     Cell("wc_dlat_1", "transparent latch bit", _pins("D G", "Q"),
-         {"Q": "IQ"}, latch={"enable": "G", "data_in": "D", "storage": "!M"}, source="drawn", built=True),
+         {"Q": "IQ"}, latch={"enable": "G", "data_in": "D", "storage": "!M"}, source="drawn", built=True,
+         kit=Kit("sky130_fd_sc_hd__dlxtp_1", {"D": "D", "G": "GATE", "Q": "Q"}, "dlat")),
     Cell("wc_dlatr_1", "latch bit with clear", _pins("D G RN", "Q"),
          {"Q": "latch(enable=G, data=D, clear=!RN)"}),
     Cell("wc_pre_1", "pre-encoder", _pins("A B C G RN", "Z ZN"),
@@ -83,8 +95,10 @@ CELLS = [
     Cell("wc_ndec_1", "OAI decoder (baseline)", _pins("X NEG ONEN TWON XNP", "XN PP"),
          {"XN": "!(NEG^X)", "PP": "!((ONEN|XN)&(TWON|XNP))"}),
     Cell("wc_conb_1", "tie", _pins("", "HI LO"), {"HI": "1", "LO": "0"}),
-    Cell("wc_tap_1", "well tap", RAILS, kind="physical", source="drawn", sites=3, built=True),
-    Cell("wc_fill_1", "fill, one site", RAILS, kind="physical", source="drawn", sites=1, built=True),
+    Cell("wc_tap_1", "well tap", RAILS, kind="physical", source="drawn", sites=3, built=True,
+         drawer="draw_tap", lef_class="CORE WELLTAP"),
+    Cell("wc_fill_1", "fill, one site", RAILS, kind="physical", source="drawn", sites=1, built=True,
+         drawer="draw_fill", lef_class="CORE SPACER"),
 ]
 
 BLOCKS = [

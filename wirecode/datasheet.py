@@ -5,21 +5,27 @@ from pathlib import Path
 
 import jinja2
 
-from . import cells, kit, netlist, template, views
+from . import cells, liberty_reader, netlist, template
+from .bench import figures, table
 from .char.corners import CORNERS
+from .views import CONSTRAINT_POINT, ROOT, SPECIFY_POINT, ViewError, area, cell_dir
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-LIBERTY = {corner: views.ROOT / "lib" / f"{CORNERS[corner].library}.lib" for corner in CORNERS}
+LIBERTY = {corner: ROOT / "lib" / f"{CORNERS[corner].library}.lib" for corner in CORNERS}
+KIT_TABLE = ROOT / "doc" / "kit.csv"
 THRESHOLD = {"nfet_01v8": "standard", "pfet_01v8": "standard", "pfet_01v8_hvt": "high"}
 RAIL_USE = {"power": "power rail", "ground": "ground rail"}
 PICTURE_WIDTH = 400
 PICTURE_HEIGHT = 1100     # keeps the one-site fill from becoming a strip three thousand pixels tall
 UNITS = ("1ns", "1V", "1nW", ["1", "pf"])   # so pF, pJ and nW become fF, fJ and pW by a factor of 1000
-SITE_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
+SITE_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight",
+              9: "nine"}
+CONSTRAINTS = {"setup_falling": "{pin} setup to {related} falling", "hold_falling": "{pin} hold after {related} falling"}
+PULSES = {"rise_constraint": "least {related} high pulse", "fall_constraint": "least {related} low pulse"}
 
-# EXCEPTIONS
-PHYSICAL = ("The cell has no transistors, so lclayout does not make it. It is drawn by wirecode/layout.py "
-            "with the same band code that finishes the logic cells.")
+# NOTES
+PHYSICAL = ("lclayout makes only cells with transistors, so wirecode/layout.py draws this one with the same band "
+            "code that finishes the logic cells.")
 NOTES = {
     "wc_inv_1": ["The cell takes three sites. In two, the poly contact of A sits between the drains and no li1 "
                  "path for Y keeps li.3 (0.17 um) from it, so lclayout places the transistors in the second "
@@ -29,9 +35,12 @@ NOTES = {
                  "round (nsdm.2, psdm.2). No island can then meet an island or a band edge of a cell in the "
                  "next row or column, whatever the offset."],
     "wc_fill_1": [PHYSICAL],
-    "wc_dlat_1": ["lclayout could not route the latch, so cells/wc_dlat_1/wc_dlat_1.py draws it and the same "
-                  "Magic step finishes it. The layout is nine sites wide, because each device row needs one "
-                  "diffusion break.",
+    "wc_dlat_1": ["lclayout could not route the latch. On the 0.24 um grid, hash seed 2 converged and then stopped "
+                  "on an assertion in lclayout's router, and seeds 0, 1, 3 and 4 had not converged after about "
+                  "200 iterations when we stopped them. On a 0.12 um grid, seed 0 stopped on the same assertion. "
+                  "The cell is therefore drawn by cells/wc_dlat_1/wc_dlat_1.py and finished by the same Magic "
+                  "step as the others.",
+                  "Each device row needs one diffusion break, which is why the cell takes nine sites.",
                   "Two met1 straps inside the cell join the n and p sides of GN and of DN. They are covered by "
                   "OBS in the LEF.",
                   "The n and p sides of M meet only through the gate poly of the storage inverter, "
@@ -41,39 +50,8 @@ NOTES = {
 }
 
 
-class DatasheetError(views.ViewError):
+class DatasheetError(ViewError):
     pass
-
-
-# KIT COUNTERPARTS: our arc (input, output) and the kit cell's
-KIT = {
-    "wc_inv_1": ("sky130_fd_sc_hd__inv_1", [("A", "Y", "A", "Y")]),
-    "wc_dlat_1": ("sky130_fd_sc_hd__dlxtp_1", [("D", "Q", "D", "Q"), ("G", "Q", "GATE", "Q")]),
-}
-KIT_POINT = (0.05, 0.002)     # ns input slew, pF load
-
-
-def beside_kit(name, liberty_path):
-    """Rows of our figure against the kit cell's, at tt, both read from Liberty at KIT_POINT."""
-    if name not in KIT:
-        return None
-    kit_cell, arcs = KIT[name]
-    rows = []
-    try:
-        for ours_in, ours_out, kit_in, kit_out in arcs:
-            ours = kit.figures(liberty_path, name, ours_in, ours_out, *KIT_POINT)
-            theirs = kit.figures(kit.kit_liberty(), kit_cell, kit_in, kit_out, *KIT_POINT)
-            if not rows:
-                rows.append(("area (um2)", ours["area"], theirs["area"]))
-                rows.append(("leakage (pW)", ours["leakage_nw"] * 1e3, theirs["leakage_nw"] * 1e3))
-            rows.append((f"{ours_in} to {ours_out} rise (ns)", ours["cell_rise"], theirs["cell_rise"]))
-            rows.append((f"{ours_in} to {ours_out} fall (ns)", ours["cell_fall"], theirs["cell_fall"]))
-            rows.append((f"{ours_in} to {ours_out} energy per transition (fJ)", ours["energy_pj"] * 1e3,
-                         theirs["energy_pj"] * 1e3))
-    except kit.KitError as error:
-        raise DatasheetError(f"{name} beside {kit_cell}: {error}") from None
-    return {"cell": kit_cell, "rows": rows, "liberty": _shown(kit.kit_liberty()), "ours": _shown(liberty_path),
-            "slew": KIT_POINT[0], "load": KIT_POINT[1]}
 
 
 def figure(value):
@@ -88,13 +66,12 @@ def figure(value):
 
 def _shown(path):
     path = Path(path)
-    pdk = template.pdk_root()
     try:
-        return str(path.resolve().relative_to(views.ROOT))
+        return str(path.resolve().relative_to(ROOT))
     except ValueError:
         pass
     try:
-        return "$PDK_ROOT/" + str(path.relative_to(pdk))
+        return "$PDK_ROOT/" + str(path.relative_to(template.pdk_root()))
     except ValueError:
         return str(path)
 
@@ -112,77 +89,160 @@ def _liberty_paths(liberty_paths):
     return {corner: paths[corner] for corner in CORNERS}
 
 
-def _read_cell(path, name):
-    from liberty.parser import parse_liberty
-
-    if not path.is_file():
-        raise DatasheetError(f"{path}: Liberty file not found")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise DatasheetError(f"{path}: cannot be read ({error})") from None
+# LIBERTY
+def _library(path):
+    library = liberty_reader.library(path)
     units = (str(library["time_unit"]).strip('"'), str(library["voltage_unit"]).strip('"'),
              str(library["leakage_power_unit"]).strip('"'),
              [str(word).lower() for word in (library.get_attributes("capacitive_load_unit") or [[]])[0]])
     if units != UNITS:
         raise DatasheetError(f"{path}: units are {units}, the datasheet reads {UNITS}")
-    found = [c for c in library.get_groups("cell") if c.args and str(c.args[0]) == name]
-    if not found:
-        raise DatasheetError(f"{path}: no cell {name}; characterise it with 'wirecode char {name}'")
-    return library, found[0]
+    return library
 
 
-def _entry(group, table, path, where):
-    i, j = views.SPECIFY_POINT
+def _point(library, group, table, path):
     try:
-        return float(group.get_group(table).get_array("values")[i][j])
-    except (AssertionError, AttributeError, IndexError, TypeError, ValueError):
-        raise DatasheetError(f"{path}: {where} has no 7 x 7 {table} table") from None
+        return liberty_reader.index(library, str(group.get_group(table).args[0]), SPECIFY_POINT)
+    except liberty_reader.LibertyError as error:
+        raise DatasheetError(f"{path}: {error}") from None
 
 
-def _point(library, table, path):
-    """Input slew and load at SPECIFY_POINT, from the table's template."""
-    i, j = views.SPECIFY_POINT
-    for kind in ("lu_table_template", "power_lut_template"):
-        for group in library.get_groups(kind):
-            if group.args and str(group.args[0]) == table:
-                return float(group.get_array("index_1")[0][i]), float(group.get_array("index_2")[0][j])
-    raise DatasheetError(f"{path}: no table template '{table}'")
-
-
-def _corner(corner, path, name):
-    library, cell = _read_cell(path, name)
+def _arcs(library, cell, path, name):
     arcs, points = [], set()
     for pin in cell.get_groups("pin"):
         output = str(pin.args[0])
         energy = {str(group["related_pin"]).strip('"'): group for group in pin.get_groups("internal_power")}
         for timing in pin.get_groups("timing"):
-            related = str(timing["related_pin"]).strip('"')
-            where = f"{name} {related} to {output}"
             if not timing.get_groups("cell_rise") and not timing.get_groups("cell_fall"):
-                continue    # setup and hold arcs have constraint tables only
+                continue
+            related = str(timing["related_pin"]).strip('"')
+            where = f"{path}: {name} {related} to {output}"
             if related not in energy:
-                raise DatasheetError(f"{path}: {where} has no internal_power")
-            rise_power = _entry(energy[related], "rise_power", path, where)
-            fall_power = _entry(energy[related], "fall_power", path, where)
-            for group, table in ((timing, "cell_rise"), (energy[related], "rise_power")):
-                points.add(_point(library, str(group.get_group(table).args[0]), path))
+                raise DatasheetError(f"{where} has no internal_power")
+            rise_power = liberty_reader.entry(energy[related], "rise_power", SPECIFY_POINT, where)
+            fall_power = liberty_reader.entry(energy[related], "fall_power", SPECIFY_POINT, where)
+            points.add(_point(library, timing, "cell_rise", path))
+            points.add(_point(library, energy[related], "rise_power", path))
             arcs.append({"name": f"{related} to {output}",
-                         "rise": _entry(timing, "cell_rise", path, where),
-                         "fall": _entry(timing, "cell_fall", path, where),
+                         "rise": liberty_reader.entry(timing, "cell_rise", SPECIFY_POINT, where),
+                         "fall": liberty_reader.entry(timing, "cell_fall", SPECIFY_POINT, where),
                          "energy": (rise_power + fall_power) / 2 * 1e3})
     if len(points) > 1:
         raise DatasheetError(f"{path}: the tables of {name} have different indices")
+    return arcs, points.pop() if points else None
+
+
+def _constraints(library, cell, path, name):
+    """Columns (label, ns) at CONSTRAINT_POINT; setup and hold take the greater of data rising and falling."""
+    columns, slews = [], {}
+
+    def slew(pin, value):
+        if slews.setdefault(pin, value) != value:
+            raise DatasheetError(f"{path}: the constraint tables of {name} take {pin} at different slews")
+
+    for pin in cell.get_groups("pin"):
+        constrained = str(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            kind = str(timing["timing_type"] or "combinational")
+            if kind in ("combinational", "rising_edge", "falling_edge"):
+                continue
+            related = str(timing["related_pin"]).strip('"')
+            where = f"{path}: {name} {kind} of {constrained} against {related}"
+            if kind in CONSTRAINTS:
+                values = [liberty_reader.entry(timing, table_name, CONSTRAINT_POINT, where)
+                          for table_name in ("rise_constraint", "fall_constraint")]
+                columns.append((CONSTRAINTS[kind].format(pin=constrained, related=related), max(values)))
+                for table_name in ("rise_constraint", "fall_constraint"):
+                    axes = liberty_reader.index(library, str(timing.get_group(table_name).args[0]),
+                                                CONSTRAINT_POINT)
+                    if len(axes) != 2:
+                        raise DatasheetError(f"{where}: {table_name} has {len(axes)} axes, not 2")
+                    slew(related, axes[0])
+                    slew(constrained, axes[1])
+            elif kind == "min_pulse_width":
+                tables = [table_name for table_name in PULSES if timing.get_groups(table_name)]
+                if not tables:
+                    raise DatasheetError(f"{where}: no rise_constraint or fall_constraint table")
+                for table_name in tables:
+                    columns.append((PULSES[table_name].format(related=related),
+                                    liberty_reader.entry(timing, table_name, CONSTRAINT_POINT, where)))
+                    axes = liberty_reader.index(library, str(timing.get_group(table_name).args[0]),
+                                                CONSTRAINT_POINT)
+                    slew(related, axes[0])
+            else:
+                raise DatasheetError(f"{where}: the datasheet has no column for {kind}")
+    return columns, slews
+
+
+def _corner(corner, path, name):
+    library = _library(path)
+    cell = liberty_reader.cell(path, name)
+    arcs, point = _arcs(library, cell, path, name)
+    constraints, slews = _constraints(library, cell, path, name)
     capacitance = {str(pin.args[0]): float(pin["capacitance"]) * 1e3
                    for pin in cell.get_groups("pin") if pin["capacitance"] is not None}
     return {"name": corner, "library": _shown(path), "voltage": float(library["nom_voltage"]),
-            "temperature": float(library["nom_temperature"]), "arcs": arcs,
-            "leakage": float(cell["cell_leakage_power"] or 0) * 1e3,
-            "capacitance": capacitance, "point": points.pop() if points else None}
+            "temperature": float(library["nom_temperature"]), "arcs": arcs, "point": point,
+            "constraints": constraints, "slews": slews,
+            "leakage": float(cell["cell_leakage_power"] or 0) * 1e3, "capacitance": capacitance}
+
+
+# KIT TABLE
+def _beside_kit(cell, path):
+    if cell.kit is None:
+        return None
+    values = table.read(path)
+
+    def value(item, corner):
+        if (item.name, corner) not in values:
+            raise DatasheetError(f"{path}: no {item.name} at {corner}; 'make update' copies it from signoff's "
+                                 "spec/values.csv")
+        return values[(item.name, corner)]
+
+    listed = figures.figures(cell)
+    ours = [item for item in listed if item.side == "wc"]
+    theirs = {item.name.removeprefix(f"{cell.kit.short}_kit_"): item for item in listed if item.side == "kit"}
+    ratios = {item.name: item for item in listed if not item.side}
+    rows, paired = [], set()
+    for item in ours:
+        stem = item.name.removeprefix(f"{cell.kit.short}_wc_")
+        if stem not in theirs:
+            raise DatasheetError(f"{cell.name}: the kit bench lists {item.name} without a counterpart for "
+                                 f"{cell.kit.cell}")
+        ratio = ratios.get(f"{cell.kit.short}_{stem.rsplit('_', 1)[0]}_ratio")
+        if ratio:
+            paired.add(ratio.name)
+        rows.append({"label": f"{item.about.removeprefix(cell.name + ' ')} ({item.unit})",
+                     "ours": value(item, "tt"), "theirs": value(theirs[stem], "tt"),
+                     "ratio": value(ratio, "tt") if ratio else None})
+
+    # ratios of a mean, such as delay over rise and fall
+    for ratio in ratios.values():
+        if ratio.name not in paired:
+            rows.append({"label": ratio.about.split(", ", 1)[-1], "ours": None, "theirs": None,
+                         "ratio": value(ratio, "tt")})
+
+    binding = [{"label": item.about.split(", ", 1)[-1], "values": [value(item, corner) for corner in CORNERS]}
+               for item in listed if item.name in figures.BINDING]
+    return {"cell": cell.kit.cell, "rows": rows, "binding": binding, "table": _shown(path)}
+
+
+# CELL
+def behaviour(path, name):
+    """What the cell does, from the first line of its CDL, '* <name>: <in words>'."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: CDL not found")
+    lines = path.read_text().splitlines()
+    prefix = f"* {name}: "
+    if not lines or not lines[0].startswith(prefix) or not lines[0][len(prefix):].strip():
+        raise DatasheetError(f"{path}: the first line must be '{prefix}<what the cell does>'")
+    words = lines[0][len(prefix):].strip().rstrip(".")
+    return words[0].upper() + words[1:] + "."
 
 
 def _devices(name):
-    path = views.cell_dir(name) / f"{name}.cdl"
+    path = cell_dir(name) / f"{name}.cdl"
     cdl = netlist.read_cdl(path, name)
     return _shown(path), [{"name": d.name, "model": d.model, "width": d.width, "length": d.length,
                            "threshold": THRESHOLD[d.model]} for d in cdl.devices]
@@ -193,21 +253,29 @@ def _listed(items):
     return " and ".join([", ".join(items[:-1]), items[-1]] if len(items) > 1 else items)
 
 
-def render(name, liberty_paths=None):
+def _slews(slews):
+    return _listed(f"{value:g} ns on {pin}" for pin, value in slews.items())
+
+
+def render(name, liberty_paths=None, kit_table=None):
     cell = cells.cell(name)
-    corners, devices, cdl = [], [], None
+    corners, devices, cdl, kit = [], [], None, None
     if cell.kind != "physical":
-        corners = [_corner(corner, path, name) for corner, path in _liberty_paths(liberty_paths).items()]
-        if len({tuple(c["point"] or ()) for c in corners}) > 1:
+        paths = _liberty_paths(liberty_paths)
+        corners = [_corner(corner, path, name) for corner, path in paths.items()]
+        if len({c["point"] for c in corners}) > 1:
             raise DatasheetError(f"{name}: the corners' Liberty tables have different indices")
         if len({tuple(arc["name"] for arc in c["arcs"]) for c in corners}) > 1:
             raise DatasheetError(f"{name}: the corners' Liberty files have different timing arcs")
+        if len({(tuple(label for label, _ in c["constraints"]), tuple(c["slews"].items())) for c in corners}) > 1:
+            raise DatasheetError(f"{name}: the corners' Liberty files have different constraints")
         cdl, devices = _devices(name)
+        kit = _beside_kit(cell, kit_table or KIT_TABLE)
 
     tech = template.load()
-    area = views.area(name)
-    sites = round(area * 1e6 / (tech.unit_cell_width * tech.unit_cell_height))
-    lef = _shown(views.cell_dir(name) / f"{name}.lef")
+    cell_area = area(name)
+    sites = round(cell_area * 1e6 / (tech.unit_cell_width * tech.unit_cell_height))
+    lef = _shown(cell_dir(name) / f"{name}.lef")
     functions = [f"{key} = {value}" for key, value in cell.functions.items()]
 
     typical = corners[0]["capacitance"] if corners else {}
@@ -227,15 +295,15 @@ def render(name, liberty_paths=None):
                                      keep_trailing_newline=True)
     environment.filters["figure"] = figure
     page = environment.get_template("datasheet.md.j2")
-    return page.render(name=name, role=cell.role, physical=cell.kind == "physical",
-                       function_text=_listed(f"`{f}`" for f in functions), pins=pins,
-                       devices=devices, cdl=cdl, area=area, lef=lef, site_count=sites,
+    return page.render(name=name, role=cell.role, behaviour=behaviour(cell_dir(name) / f"{name}.cdl", name),
+                       physical=cell.kind == "physical", pins=pins, devices=devices, cdl=cdl, area=cell_area, lef=lef, site_count=sites,
                        sites=SITE_WORDS.get(sites, str(sites)),
                        width=tech.unit_cell_width * sites / 1000, height=tech.unit_cell_height / 1000,
                        corners=corners, libraries=_listed(c["library"] for c in corners),
-                       point=corners[0]["point"] if corners else None, index=views.SPECIFY_POINT,
-                       notes=NOTES.get(name, []),
-                       kit=beside_kit(name, _liberty_paths(liberty_paths)["tt"]) if cell.kind != "physical" else None)
+                       point=corners[0]["point"] if corners else None, index=SPECIFY_POINT,
+                       constraint_index=CONSTRAINT_POINT,
+                       constraint_slews=_slews(corners[0]["slews"]) if corners else "",
+                       notes=NOTES.get(name, []), kit=kit)
 
 
 def picture(name, gds_path, png_path):

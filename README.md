@@ -20,8 +20,9 @@ make test   # pytest, then the same build and signoff; the last line is signoff'
 ```
 
 `make update` copies freshly built views (`.mag`, LEF, Verilog, datasheet, the site LEF and the
-Liberty files) over the committed ones and draws each cell's picture, for a developer to commit.
-Nothing else writes into committed paths. `wirecode cells` lists the catalogue, `wirecode views
+Liberty files), the kit bench's rows and figures (`signoff/kit.toml`, `doc/kit.csv`) over the
+committed ones and draws each cell's picture, for a developer to commit. Nothing else writes into
+committed paths. `wirecode cells` lists the catalogue, `wirecode views
 CELL` rebuilds one cell into `build/cells/CELL/` and `make lib` characterises every built cell into
 `build/lib/`.
 
@@ -58,14 +59,28 @@ crossing, removes any well tap lclayout inserted, and writes the bands, the mark
 It stops with an error naming the cell and the item wherever it cannot.
 
 lclayout's router walks Python sets, so its result depends on the hash seed. Each cell's
-`lclayout.json` names the seed it was laid out with. lclayout could not route the latch. On the 0.24 um
-grid, hash seed 2 converged and then stopped on an assertion in lclayout's router, and seeds 0, 1, 3
-and 4 had not converged after about 200 iterations when we stopped them. On a 0.12 um grid, seed 0
-stopped on the same assertion. `wc_dlat_1` is therefore
-drawn by `cells/wc_dlat_1/wc_dlat_1.py` and finished by the same Magic step.
+`lclayout.json` names the seed it was laid out with. lclayout could not route the latch with any seed
+or grid we tried, so `wc_dlat_1` is drawn by `cells/wc_dlat_1/wc_dlat_1.py` and finished by the same
+Magic step. The attempts are listed in the notes of its datasheet.
 
-`wc_inv_1` takes three sites. In two, the poly contact of A sits between the drains and no li1
-path for Y keeps li.3 (0.17 um) from it, so lclayout places the transistors in the second column.
+## Adding a cell
+
+A new cell needs:
+
+- its entry in `wirecode/cells.py` with `built=True`, and `source="drawn"` if a script draws it (a cell
+  without transistors also names its drawer in `wirecode/layout.py` and its LEF class)
+- the folder `cells/<cell>/` with the CDL, whose first line says in words what the cell does
+  (`* wc_dlat_1: Q follows D while G = 1 and holds while G = 0`), and either `lclayout.json` or a
+  drawing script `<cell>.py`
+- the cell in `[library] cells` of `signoff/wirecode.toml`, and its `brief:cell:` row taken out of
+  `signoff/pending`
+- a `kit=` counterpart in its catalogue entry if the kit has a like cell, which puts the pair in the
+  kit bench and in the datasheet
+
+`make update` then builds the views and characterises the cells. It copies the views, the Liberty, the
+kit table `doc/kit.csv` and the datasheets over the committed ones, and draws each cell's picture. The
+kit table is taken from the last signoff run (`build/signoff/wirecode/spec/values.csv`), so signoff is
+run before the update. The developer commits the new and changed files together.
 
 ## Characterisation
 
@@ -92,11 +107,47 @@ A latch is driven through ngspice's pipe mode, so that a search can decide betwe
 loading the models again. signoff re-simulates with the same gmin, set under `[spice]` in
 `signoff/wirecode.toml`.
 
-At tt, beside the kit's cells and read from both Liberty files at 0.05 ns and 0.002 pF (each
-datasheet has the table), `wc_dlat_1` is below `sky130_fd_sc_hd__dlxtp_1` in area, leakage and
-energy per transition. `wc_inv_1` is below `sky130_fd_sc_hd__inv_1` in leakage and energy per
-transition, and takes more area and more delay, because its devices are 0.42 um and 0.65 um wide
-against the kit's 0.65 um and 1.0 um.
+## Beside the kit
+
+The `kit` bench (`wirecode/bench/kit.py`, run by signoff at every corner) puts each of our cells
+beside its counterpart in `sky130_fd_sc_hd`. `make lib` extracts the kit cells from their Magic
+layouts with `signoff extract`, so both sides carry parasitics of the same style (capacitance only).
+One ngspice deck per corner holds both cells, each on its own supply and driven by its own sources
+with the same ramp (0.05 ns from 20% to 80%) into the same load (2 fF).
+
+| figure | how |
+|---|---|
+| delay | input at 50% to output at 50%, rise and fall |
+| energy per transition | supply energy over a 4 ns event window, less the mean leakage over the window and, for a rising output, C V^2 of the load, mean of rise and fall |
+| latch clock energy | the same for G rising and falling with D = Q, and for D toggling while G = 0 |
+| leakage | operating point per input state, each node started from a transient that brought a copy of the cell to that state, so a closed latch holds the D it shows |
+| input capacitance | input source charge over the event, divided by VDD; a latch's D while it is open, its G with Q unchanged |
+| area | SIZE in our LEF and in the kit's |
+
+signoff prints each figure as a stretch row (`signoff/kit.toml`, generated by `wirecode kit-rows`)
+and binds the latch's energy per transition, D to Q and G to Q, below the kit cell's at every corner
+(second review, S4). `make update` copies the figures from signoff's `spec/values.csv` into
+`doc/kit.csv`, which the datasheets read, and `make test` fails when the fresh run and the committed
+table differ by more than 1% in any figure.
+
+At tt, in the run that wrote the committed `doc/kit.csv`:
+
+| | `wc_inv_1` | `inv_1` | `wc_dlat_1` | `dlxtp_1` |
+|---|---|---|---|---|
+| energy per transition (fJ) | 2.32 | 2.88 | 18.8 (D to Q), 16.2 (G to Q) | 26.1, 30.5 |
+| G energy, Q unchanged (fJ) | | | 5.46 | 14.3 |
+| delay, rise and fall (ps) | 65.4, 39.3 | 54.0, 32.2 | 148, 229 (D to Q) | 338, 237 |
+| leakage, mean over the states (pW) | 1.32 | 1.46 | 7.59 | 9.01 |
+| area (um2) | 4.80 | 3.75 | 14.4 | 15.0 |
+
+Our latch is below `dlxtp_1` in energy, in every delay, in mean leakage and in area at every corner
+(its leakage with G = 1 and D = 1 is above the kit's at tt). Its G pin has
+1.74 times the kit's capacitance (3.45 against 1.98 fF), which the G driver pays. Our inverter uses
+less energy and has less mean leakage than `inv_1` at every corner, and is slower and larger, because its devices
+are 0.42 um and 0.65 um wide against the kit's 0.65 um and 1.0 um and it takes three sites (see its
+datasheet). The kit's own Liberty gives 19.8 and 19.0 fJ for the latch and 5.33 pW for the
+inverter's leakage, more than 15% from this bench, because it follows other power and leakage
+conventions, so we compare only on this bench.
 
 ## Template
 
@@ -128,7 +179,7 @@ column, whatever the offset.
 
 | folder | contents |
 |---|---|
-| `wirecode/` | the catalogue (`cells.py`), template loader, CDL reader, finishing pass, view builder, row generator, characteriser (`char/`), datasheets, kit comparison, command line |
+| `wirecode/` | the catalogue (`cells.py`), template loader, CDL reader, finishing pass, gdstk drawing helpers (`draw.py`), view builders, row generator, characteriser (`char/`), kit bench (`bench/`), datasheets, command line |
 | `lib/` | Liberty, one file per corner (generated) |
 | `tech/` | lclayout technology file, Magic finishing script, site LEF (generated) |
 | `cells/<cell>/` | every view of one cell |
