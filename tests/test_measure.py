@@ -4,8 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from wirecode.char.measure import (MeasureError, crossing, delay, event_delay, integral, read_wrdata,
-                                   supply_energy, transition)
+from wirecode.char.measure import (MeasureError, crossing, delay, event_delay, integral, internal_energy,
+                                   read_wrdata, supply_energy, transition)
 
 NS = 1e-9
 
@@ -184,3 +184,12 @@ def test_event_delay_positive_and_own_thresholds():
     assert event_delay(time, source, target, 1.8, "fall", "rise", 0.5, target_pct=10) == pytest.approx(0.5, abs=1e-3)
     with pytest.raises(MeasureError):
         event_delay(time, source, target, 1.8, "fall", "rise", 2.6)
+
+
+def test_internal_energy_by_hand():
+    # 20 fJ from the supply, 1 nW over 4 ns, 2 fF at 1.8 V
+    rise = internal_energy(20e-15, 1e-9, 4e-9, 2e-15, 1.8, "rise")
+    fall = internal_energy(20e-15, 1e-9, 4e-9, 2e-15, 1.8, "fall")
+    assert rise == pytest.approx(20e-15 - 4e-18 - 6.48e-15)
+    assert fall == pytest.approx(20e-15 - 4e-18)
+    assert internal_energy(20e-15, 1e-9, 4e-9, 2e-15, 1.8, None) == fall

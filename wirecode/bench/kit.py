@@ -254,16 +254,6 @@ def parse_echoes(output, word, names, source):
 
 
 # MEASUREMENT
-def internal_energy(supply, leakage, window, load, vdd, output_edge):
-    """Supply energy of one event less leakage over its window and, for a rising output, the load's C V^2.
-
-    Energies in J, leakage in W, window in s, load in F."""
-    energy = supply - leakage * window
-    if output_edge == "rise":
-        energy -= load * vdd * vdd
-    return energy
-
-
 def events(side, waves, vdd, leakage, load=LOAD):
     """Every labelled event of one side: supply and internal energy, input charge and, where the
     output switches, its edge and delay. Energies in J, delays in s, charges in C."""
@@ -288,7 +278,7 @@ def events(side, waves, vdd, leakage, load=LOAD):
             if abs(settled - (vdd if event["output_edge"] == "rise" else 0.0)) > 0.05 * vdd:
                 raise BenchError(f"{side.subckt}: {output} has not settled {PERIOD:g} ns after {pin} {in_edge}")
         event["supply"] = measure.supply_energy(time, current, vdd, *window)
-        event["internal"] = internal_energy(event["supply"], leakage, window[1] - window[0], load * 1e-12, vdd,
+        event["internal"] = measure.internal_energy(event["supply"], leakage, window[1] - window[0], load * 1e-12, vdd,
                                             event["output_edge"])
         event["charge"] = abs(measure.integral(time, waves[f"i(v{side.node(pin)})"], *window))
         found.append(event)

@@ -3,7 +3,7 @@ from pathlib import Path
 import jinja2
 
 from .. import logic
-from . import sequential, sim, threestate
+from . import measure, sequential, sim, threestate
 from .errors import CharFailure
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -45,14 +45,13 @@ def format_values(rows):
 
 
 def internal_energy(points, edge, loads, vdd, leakage):
-    """Energy from the supply less leakage over the window and, for a rising output, the load's C V^2."""
+    """Internal energy in pJ of each table point, from supply energy in pJ, leakage in nW and a window in ns."""
     out = {}
     for (i, j), events in points.items():
         event = events[edge]
-        energy = event["energy"] - leakage * 1e-9 * event["window"] * 1e-9 * 1e12
-        if edge == "rise":
-            energy -= loads[j] * vdd * vdd
-        out[(i, j)] = {edge: {"internal": energy}}
+        energy = measure.internal_energy(event["energy"] * 1e-12, leakage * 1e-9, event["window"] * 1e-9,
+                                         loads[j] * 1e-12, vdd, edge)
+        out[(i, j)] = {edge: {"internal": energy * 1e12}}
     return out
 
 
@@ -133,7 +132,8 @@ def cell_view(entry, corner, area):
             rows = {}
             for i in sorted(energies):
                 for name, event in energies[i].items():
-                    value = event["energy"] - average_leakage * 1e-9 * event["window"] * 1e-9 * 1e12
+                    value = measure.internal_energy(event["energy"] * 1e-12, average_leakage * 1e-9,
+                                                    event["window"] * 1e-9, 0.0, 0.0, None) * 1e12
                     rows.setdefault(name, []).append(value)
             first, second = ("rise_power", "fall_power") if pin != cell.latch["enable"] else ("fall_power", "rise_power")
             condition = f"!{cell.latch['enable']}" if pin == cell.latch["data_in"] else f"!{cell.latch['data_in']}"

@@ -144,3 +144,12 @@ def integral(time, values, start, stop):
 def supply_energy(time, current, volts, start, stop):
     # ngspice gives the current into the positive terminal, so a delivering supply reads negative
     return -volts * integral(time, current, start, stop)
+
+
+def internal_energy(supply, leakage, window, load, vdd, output_edge):
+    """Supply energy of one event less leakage over its window and, for a rising output, the load's
+    C V^2. Energies in J, leakage in W, window in s, load in F; output_edge is rise, fall or None."""
+    energy = supply - leakage * window
+    if output_edge == "rise":
+        energy -= load * vdd * vdd
+    return energy
