@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from wirecode import cells, logic
@@ -116,3 +118,39 @@ def test_signoff_simulates_with_our_options():
     config = tomllib.loads((ROOT / "signoff" / "wirecode.toml").read_text())
     assert config["spice"]["options"] == corners.OPTIONS
     assert f".option {corners.OPTIONS}" in corners.header(CORNERS["tt"])
+
+
+def test_complement_switches_with_its_pin(tmp_path):
+    from wirecode.char import run
+
+    netlist = tmp_path / "wc_genc_1.spice"
+    netlist.write_text("* stand-in\n")
+    arcs, _ = run.jobs_for(cells.cell("wc_genc_1"), CORNERS["tt"], tmp_path, tmp_path)
+    found = {(arc.pin, arc.output): arc for arc in arcs if arc.pin == "Z"}
+    assert set(found) == {("Z", "COR")}
+    arc = found[("Z", "COR")]
+    assert arc.followers == ("ZN",) and "ZN" not in arc.state and arc.sense == "negative"
+    assert not any(arc.pin == "ZN" for arc in arcs)
+
+
+def test_side_inputs_outside_the_function_are_held(tmp_path):
+    from wirecode.char import run
+
+    (tmp_path / "wc_genc_1.spice").write_text("* stand-in\n")
+    arcs, _ = run.jobs_for(cells.cell("wc_genc_1"), CORNERS["tt"], tmp_path, tmp_path)
+    neg = [arc for arc in arcs if arc.output == "NEG"]
+    assert len(neg) == 1 and neg[0].state == {"B": 0, "C": 0, "Z": 0, "ZN": 1}
+    ot = [arc for arc in arcs if (arc.pin, arc.output) == ("B", "OT")]
+    assert sorted(arc.state["C"] for arc in ot) == [0, 1]
+    assert all(arc.state["Z"] == 0 and arc.state["ZN"] == 1 for arc in ot)
+
+
+def test_follower_pulses_opposite_its_pin(tmp_path):
+    from wirecode.char import run
+
+    (tmp_path / "wc_genc_1.spice").write_text("* stand-in\n")
+    arcs, _ = run.jobs_for(cells.cell("wc_genc_1"), CORNERS["tt"], tmp_path, tmp_path)
+    deck = sim.arc_deck(next(arc for arc in arcs if arc.pin == "Z"))
+    assert re.search(r"(?m)^vz z 0 pulse\(0 1\.8 ", deck)
+    assert re.search(r"(?m)^vzn zn 0 pulse\(1\.8 0 ", deck)
+    assert re.search(r"(?m)^alter @vzn\[pulse\] = \[ 1\.8 0 ", deck)

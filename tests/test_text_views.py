@@ -55,3 +55,35 @@ def test_text_views_write_every_verilog_before_a_datasheet_fails(tmp_path):
     for name in ("wc_inv_1", "wc_dlat_1"):
         assert (tmp_path / "cells" / name / f"{name}.v").read_text() == text_views.verilog(name)
     assert (tmp_path / "tech" / "wc_site.lef").is_file()
+
+
+
+def _table(name, value):
+    rows = ", ".join(f'"{value}, {value}, {value}"' for _ in range(3))
+    return f"{name} (t) {{ values ({rows}); }}"
+
+
+def _encoder_liberty(path, disable=True):
+    timings = [("B", "combinational", 0.2, 0.3), ("Z", "three_state_enable", 0.4, 0.5)]
+    if disable:
+        timings.append(("Z", "three_state_disable", 0.6, 0.7))
+    groups = " ".join(f'timing () {{ related_pin : "{pin}"; timing_type : {kind}; '
+                      f'{_table("cell_rise", rise)} {_table("cell_fall", fall)} }}'
+                      for pin, kind, rise, fall in timings)
+    path.write_text(f'library (test) {{ cell (wc_genc_1) {{ pin (OT) {{ direction : output; {groups} }} }} }}\n')
+    return path
+
+
+def test_three_state_output_in_verilog(tmp_path):
+    text = text_views.verilog("wc_genc_1", _encoder_liberty(tmp_path / "encoder.lib"))
+    assert "assign OT = Z ? 1'bz : (B ^ C);" in text
+    assert "assign OTN = Z ? 1'bz : ~(B ^ C);" in text
+    # (t01, t10, t0z, tz1, t1z, tz0): a released output leaving 0 is the disable table's rise
+    assert "(Z => OT) = (0.4000, 0.5000, 0.6000, 0.4000, 0.7000, 0.5000);" in text
+    assert "(B => OT) = (0.2000, 0.3000);" in text
+
+
+def test_enable_without_disable_fails(tmp_path):
+    path = _encoder_liberty(tmp_path / "encoder.lib", disable=False)
+    with pytest.raises(views.ViewError, match="never disabled"):
+        text_views.verilog("wc_genc_1", path)

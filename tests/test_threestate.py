@@ -10,6 +10,9 @@ from wirecode.char.corners import CORNERS, SPICEINIT, header
 TINV = cells.Cell("tinv", "three-state inverter", (cells.Pin("A", "input"), cells.Pin("EN", "input"),
                   cells.Pin("ENB", "input"), cells.Pin("Y", "output")) + cells.RAILS,
                   {"Y": "!A", "Y.three_state": "!EN"}, complements={"ENB": "EN"})
+GINV = cells.Cell("ginv", "gated inverter", (cells.Pin("A", "input"), cells.Pin("Z", "input"),
+                  cells.Pin("ZN", "input"), cells.Pin("Y", "output")) + cells.RAILS,
+                  {"Y": "!A", "Y.three_state": "Z"}, complements={"ZN": "Z"})
 POINT = {"slews": (0.05,), "loads": (0.002,)}
 
 
@@ -47,10 +50,15 @@ def test_enable_delay_against_a_second_simulation(tmp_path, cases):
     points = threestate.enable(_job(tmp_path, cases, "enable"))[(0, 0)]
     vdd = 1.8
     ramp = sim.ramp(0.05)
-    start = 2.5 + ramp
-    # Y driven high with A = 0, released at 1 ns, A to 1 at 1.5 ns, enabled again at `start`
+    start = 3.0 + ramp
+    # Y driven high with A = 0, released at 1 ns, A to 1 at 1.5 ns, held high through 500 ohm from
+    # 2 ns until just before it is enabled again at `start`
+    hold_end = start - ramp / 2 - 0.02
     lines = ["* second run", header(CORNERS["tt"]).rstrip(), f".include {cases / 'tinv.spice'}",
              "x a en enb y vdd 0 tinv", f"vvdd vdd 0 {vdd}", "cload y 0 2f",
+             f"shold y held hold 0 holdswitch", f"vheld held 0 {vdd}",
+             f"vhold hold 0 pwl(0 0 2n 0 2.01n 1 {hold_end - 0.01}n 1 {hold_end}n 0)",
+             ".model holdswitch sw vt=0.5 vh=0.01 ron=500 roff=1e12",
              f"va a 0 pwl(0 0 1.49n 0 1.51n {vdd})",
              f"ven en 0 pwl(0 {vdd} 0.99n {vdd} 1.01n 0 {start - ramp / 2}n 0 {start + ramp / 2}n {vdd})",
              f"venb enb 0 pwl(0 0 0.99n 0 1.01n {vdd} {start - ramp / 2}n {vdd} {start + ramp / 2}n 0)",
@@ -58,6 +66,16 @@ def test_enable_delay_against_a_second_simulation(tmp_path, cases):
              f".meas tran enfall trig v(en) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1", ".end"]
     second = _meas(tmp_path, lines)
     assert points["fall"]["delay"] * 1e-9 == pytest.approx(second["enfall"], rel=0.02, abs=1e-12)
+
+
+def test_enable_of_a_stage_on_charged_virtual_rails(tmp_path, cases):
+    # Released, the inverter still follows A from the charge on its virtual rails, so without the
+    # hold its output would already be at the new level when Z falls.
+    job = threestate.ThreeStateJob(GINV, CORNERS["tt"], "Y", "enable", tmp_path / "enable", cases / "ginv.spice",
+                                   GINV.complements, **POINT)
+    points = threestate.enable(job)[(0, 0)]
+    for edge in ("rise", "fall"):
+        assert 0.005 < points[edge]["delay"] < 0.3
 
 
 def test_disable_delays_leave_each_rail(tmp_path, cases):

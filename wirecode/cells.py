@@ -75,15 +75,21 @@ CELLS = [
           "ZN": "!Z"},
          rules=("The least G-high time in the datasheet runs from G rising at the row's pin to the last "
                 "valid PP, at a stated PP load, from both Z levels, so it includes G to Z (S1).",)),
-    Cell("wc_genc_1", "gated encoder", _pins("A B C Z ZN", "NEG OT COR"),
-         {"NEG": "A", "OT": "B^C", "OT.three_state": "Z", "COR": "A&ZN"}),
+    Cell("wc_genc_1", "gated encoder", _pins("A B C Z ZN", "NEG OT OTN COR"),
+         {"NEG": "A", "OT": "B^C", "OT.three_state": "Z", "OTN": "!(B^C)", "OTN.three_state": "Z",
+          "COR": "A&!Z"},
+         complements={"ZN": "Z"}, source="drawn",
+         rules=("OT and OTN float while Z = 1, so in the row they may reach only transmission-gate "
+                "terminals, selects and pull-downs (R3).",)),
     Cell("wc_gdec_1", "gated decoder, one bit",
-         _pins("X NXP NEG OT Z ZN", "NX PP", ("VVDD", "VVSS")),
-         {"NX": "NEG^X", "NX.three_state": "Z", "PP": "!Z&(OT?NX:NXP)"}, complements={"ZN": "Z"},
+         _pins("X NXP NEG OT OTN Z ZN", "NX PP", ("VVDD", "VVSS")),
+         {"NX": "NEG^X", "NX.three_state": "Z", "PP": "!Z&(OT?NX:NXP)"}, complements={"ZN": "Z", "OTN": "OT"},
          rules=("Characterised and signed off in a fixture whose wc_gsw_1 also carries four more XORs with "
                 "their loads, switching the same way as the cell under test (S2).",
-                "PP leaves through a non-inverting buffer on the real rails after the node that the "
-                "transmission gate or the pull-down always drives (S3).",
+                "PP has no two-inverter buffer (E1). It is either restored by a stage of its own or left "
+                "unbuffered with the stated PP load in NXP's capacitance, and has a max_capacitance either "
+                "way, so that STA is never optimistic on a 2X path (V1).",
+                "OT and OTN come from wc_genc_1 and reach only transmission-gate selects (R3).",
                 "The least G-high time in the datasheet includes G to Z (S1).")),
     Cell("wc_gsw_1", "header/footer pair of a group", _pins("Z ZN", "", ("VVDD", "VVSS")),
          {"VVDD": "VDD while !Z", "VVSS": "VSS while ZN"},

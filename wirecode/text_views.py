@@ -14,7 +14,7 @@ def specify_entries(liberty_path, name):
             related = str(timing["related_pin"]).strip('"')
             kind = str(timing["timing_type"] or "combinational")
             where = f"{liberty_path}: {name} {related} to {pin.args[0]}"
-            if kind in ("combinational", "rising_edge"):
+            if kind in ("combinational", "rising_edge", "three_state_enable", "three_state_disable"):
                 values = (liberty_reader.entry(timing, "cell_rise", SPECIFY_POINT, where),
                           liberty_reader.entry(timing, "cell_fall", SPECIFY_POINT, where))
             elif kind in ("setup_falling", "hold_falling"):
@@ -32,9 +32,18 @@ def _specify(entries, cell):
     lines = []
     setup = {e[2]: e[3][0] for e in entries if e[0] == "setup_falling"}
     hold = {e[2]: e[3][0] for e in entries if e[0] == "hold_falling"}
+    released = {(e[1], e[2]): e[3] for e in entries if e[0] == "three_state_disable"}
     for kind, related, pin, values in entries:
         if kind == "combinational":
             lines.append(f"        ({related} => {pin}) = ({values[0]:.4f}, {values[1]:.4f});")
+        elif kind == "three_state_enable":
+            # (t01, t10, t0z, tz1, t1z, tz0); a released output leaving 1 is the disable table's fall
+            off = released.get((related, pin))
+            if off is None:
+                raise ViewError(f"{cell.name}: {related} to {pin} is enabled but never disabled in Liberty")
+            rise, fall = values
+            lines.append(f"        ({related} => {pin}) = ({rise:.4f}, {fall:.4f}, {off[0]:.4f}, {rise:.4f}, "
+                         f"{off[1]:.4f}, {fall:.4f});")
         elif kind == "rising_edge":
             data = cell.latch["data_in"]
             lines.append(f"        (posedge {related} => ({pin} +: {data})) = ({values[0]:.4f}, {values[1]:.4f});")
@@ -64,6 +73,9 @@ def verilog(name, liberty_path=TYPICAL_LIBERTY):
         function = cell.functions.get(output)
         try:
             expression = logic.verilog(logic.parse(function))
+            released = cell.functions.get(f"{output}.three_state")
+            if released:
+                expression = f"{logic.verilog(logic.parse(released))} ? 1'bz : {expression}"
         except (logic.LogicError, TypeError):
             raise ViewError(f"wirecode/cells.py: {name}.{output} has no function for Verilog") from None
         lines.append(f"    assign {output} = {expression};")

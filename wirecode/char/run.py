@@ -44,15 +44,28 @@ def jobs_for(cell, corner, build_dir, extracted_dir):
         for pin in cell.inputs:
             if pin in controls or pin in complements:
                 continue
-            for state, sense in logic.sensitizing_states(cell.functions[output], pin, cell.inputs):
+            # A complement switches with its pin, so it is no side input of the pin's arcs. Side
+            # inputs outside the function are held at one legal state rather than walked.
+            followers = tuple(c for c, source in complements.items() if source == pin)
+            support = logic.names(logic.parse(cell.functions[output]))
+            sides = [p for p in cell.inputs if p not in followers and p in support]
+            held = {p: 0 for p in cell.inputs if p not in followers and p not in support and p != pin}
+            for state, sense in logic.sensitizing_states(cell.functions[output], pin, sides):
+                state = _with_complements(state | held, complements)
                 if not _legal(state, complements, released):
                     continue
                 folder = base / f"{pin}_{output}_{_state_name(state)}"
-                arcs.append(sim.Arc(cell, corner, pin, output, state, sense, folder, netlist))
+                arcs.append(sim.Arc(cell, corner, pin, output, state, sense, folder, netlist, followers=followers))
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
     states = [state for state in states if _legal(state, complements, None)]
     leakage = sim.Leakage(cell, corner, base / "leakage", netlist, states if cell.inputs else [])
     return arcs, [leakage] + others
+
+
+def _with_complements(state, complements):
+    """Each complement pin at the inverse of its source, where the state holds both."""
+    return {pin: (1 - state[complements[pin]] if pin in complements and complements[pin] in state else level)
+            for pin, level in state.items()}
 
 
 def _legal(state, complements, released):

@@ -35,6 +35,7 @@ class Arc:
     netlist: Path
     slews: tuple = SLEWS
     loads: tuple = LOADS
+    followers: tuple = ()      # inputs that switch with the pin as its complement (legal = "Z ^ ZN")
 
 
 @dataclass
@@ -78,7 +79,9 @@ def arc_deck(arc):
     lines = [f"* wirecode char {arc.cell.name} {arc.pin} to {arc.output} at {arc.corner.name}",
              header(arc.corner).rstrip(), f".include {arc.netlist}", _instance(arc.cell)]
     lines += _sources(arc.cell, arc.corner, arc.state)
-    lines += [f"v{pin} {pin} 0 pulse(0 {vdd:g} 1n 10p 10p 5n 100n)", f"cload {output} 0 1f", "", ".control",
+    lines.append(f"v{pin} {pin} 0 pulse(0 {vdd:g} 1n 10p 10p 5n 100n)")
+    lines += [f"v{name.lower()} {name.lower()} 0 pulse({vdd:g} 0 1n 10p 10p 5n 100n)" for name in arc.followers]
+    lines += [f"cload {output} 0 1f", "", ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               f"save v({pin}) v({output}) i(vvdd) i(v{pin})"]
     for (i, slew), (j, load) in itertools.product(enumerate(arc.slews), enumerate(arc.loads)):
@@ -88,8 +91,10 @@ def arc_deck(arc):
         step = max(min(edge / 20.0, 0.004), 0.0005)
         lines += [f"alter cload = {load * 1e-12:.6e}",
                   f"alter @v{pin}[pulse] = [ 0 {vdd:g} 1e-9 {edge * 1e-9:.6e} {edge * 1e-9:.6e} "
-                  f"{width * 1e-9:.6e} {2 * stop * 1e-9:.6e} ]",
-                  f"tran {step * 1e-9 / 10:.4e} {(stop + 0.1) * 1e-9:.6e} 0 {step * 1e-9:.4e}",
+                  f"{width * 1e-9:.6e} {2 * stop * 1e-9:.6e} ]"]
+        lines += [f"alter @v{name.lower()}[pulse] = [ {vdd:g} 0 1e-9 {edge * 1e-9:.6e} {edge * 1e-9:.6e} "
+                  f"{width * 1e-9:.6e} {2 * stop * 1e-9:.6e} ]" for name in arc.followers]
+        lines += [f"tran {step * 1e-9 / 10:.4e} {(stop + 0.1) * 1e-9:.6e} 0 {step * 1e-9:.4e}",
                   f"wrdata point_{i}_{j}.txt v({pin}) v({output}) i(vvdd) i(v{pin})",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]

@@ -9,6 +9,7 @@ from .errors import CharFailure
 from .pipe import Session, pwl
 
 R_PULL = 100e3          # ohm, to the other rail once the output is released
+G_HOLD = 2e-3           # siemens, holding a released output at the other rail before it is enabled
 RELEASED = 10.0         # % of the swing the output must move for the disable delay
 SETTLE = 3.0            # ns
 
@@ -79,6 +80,9 @@ def deck(job):
         lines.append(f"cload {out} 0 1f")
     if job.kind == "disable":
         lines += [f"rpull {out} pull {R_PULL:g}", "vpull pull 0 pwl(0 0 1n 0)"]
+    if job.kind == "enable":
+        lines += [f"bhold {out} 0 i=v(hold)*{G_HOLD / corner.vdd:g}*(v({out})-v(holdlevel))",
+                  "vhold hold 0 pwl(0 0 1n 0)", "vholdlevel holdlevel 0 pwl(0 0 1n 0)"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -105,7 +109,7 @@ class Bench:
             if len(points) == 1:
                 points = points + [(stop + 1, points[0][1])]
             alters.append(f"alter @v{pin.lower()}[pwl] = {pwl([(t, level * self.vdd) for t, level in points])}")
-        for name in ("pull", "force"):
+        for name in ("pull", "force", "hold", "holdlevel"):
             if name in waves:
                 alters.append(f"alter @v{name}[pwl] = {pwl([(t, level * self.vdd) for t, level in waves[name]])}")
         if load is not None:
@@ -127,7 +131,10 @@ def _hold(points, level):
 
 
 def enable(job):
-    """Enable pin to output, the output starting at the other rail: both edges at every point."""
+    """Enable pin to output, the output starting at the other rail: both edges at every point.
+
+    A gated stage can still drive its released output from the charge left on its virtual rails,
+    so the output is held at the other rail just before the enabling edge, as signoff does."""
     bench = Bench(job)
     on = 1 - bench.off
     try:
@@ -139,10 +146,13 @@ def enable(job):
                 old, new = bench.states[1 - target], bench.states[target]
                 release = 1.0
                 change = 1.5
-                start = 2.5 + ramp
+                start = 3.0 + ramp
                 stop = start + width
                 waves = {bench.enable: _hold([(0, on)] + _edge(release, 0.02, on == 0)
                                              + _edge(start, slew, on == 1), on)}
+                waves["hold"] = [(0, 0), (2.0, 0), (2.01, 1), (start - ramp / 2 - 0.03, 1),
+                                 (start - ramp / 2 - 0.02, 0), (stop + 1, 0)]
+                waves["holdlevel"] = [(0, 1 - target), (stop + 1, 1 - target)]
                 for pin in old:
                     if old[pin] == new[pin]:
                         waves[pin] = [(0, old[pin])]

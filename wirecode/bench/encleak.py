@@ -1,0 +1,86 @@
+import os
+import sys
+from pathlib import Path
+
+from .. import cells
+from . import kit
+
+CELL = "wc_genc_1"
+CODES = {"000": (0, 0, 0), "111": (1, 1, 1)}
+GATES = {"gated": 1, "on": 0}                  # Z level
+GMINS = {"": 1e-15, "_fine": 1e-16}            # figure suffix, siemens
+
+
+def states():
+    """(name, {pin: level}) of every copy: each code with the cell gated and with its switches on."""
+    found = []
+    for code, (a, b, c) in CODES.items():
+        for gate, z in GATES.items():
+            found.append((f"{code}_{gate}", {"A": a, "B": b, "C": c, "Z": z, "ZN": 1 - z}))
+    return found
+
+
+def deck(cell, vdd, header, netlist):
+    """One copy of the cell per state, each on its own supply, and an operating point at each gmin."""
+    lines = ["* wirecode encleak bench", f".include {header}", f".include {netlist}"]
+    for name, state in states():
+        nodes = []
+        for pin in cell.port_order:
+            if pin == "VDD":
+                nodes.append(f"vdd_{name}")
+            elif pin == "VSS":
+                nodes.append("0")
+            else:
+                nodes.append(f"{pin.lower()}_{name}")
+        lines += [f"x{name} " + " ".join(nodes) + f" {cell.name}", f"vvdd_{name} vdd_{name} 0 {vdd:g}"]
+        lines += [f"v{pin.lower()}_{name} {pin.lower()}_{name} 0 {level * vdd:g}" for pin, level in state.items()]
+    lines += ["", ".control"]
+    for suffix, gmin in GMINS.items():
+        lines += [f"option gmin={gmin:g}", "op"]
+        for name, _ in states():
+            lines += [f"let leak = -i(vvdd_{name}) * {vdd:g}", f'echo "leakage {name}{suffix} $&leak"']
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(cell, folder, vdd, header, netlist):
+    """Figures in the units the bench prints: leakage in pW per state and gmin, and the ratios."""
+    output = kit.run_ngspice(folder, deck(cell, vdd, header, netlist), "encleak")
+    names = [f"{name}{suffix}" for suffix in GMINS for name, _ in states()]
+    leakage = kit.parse_echoes(output, "leakage", names, Path(folder) / "encleak.out")
+    values = {f"encleak_{name}_pw": watts * 1e12 for name, watts in leakage.items()}
+    for code in CODES:
+        for suffix in GMINS:
+            on = leakage[f"{code}_on{suffix}"]
+            if on <= 0:
+                raise kit.BenchError(f"{cell.name}: leakage at {code} with the switches on is {on:g} W")
+            values[f"encleak_{code}_ratio{suffix}"] = leakage[f"{code}_gated{suffix}"] / on
+    spreads = [abs(leakage[name] - leakage[f"{name}_fine"]) / abs(leakage[f"{name}_fine"])
+               for name, _ in states() if leakage[f"{name}_fine"] != 0]
+    if len(spreads) != len(states()):
+        raise kit.BenchError(f"{cell.name}: a leakage at gmin 1e-16 is exactly 0")
+    values["encleak_gmin_spread"] = max(spreads)
+    return values
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, ValueError) as error:
+        print(f"encleak bench: signoff's environment lacks {error}", file=sys.stderr)
+        return 2
+    try:
+        values = measure(cells.cell(CELL), folder / "encleak", vdd, header, netlist)
+    except kit.BenchError as error:
+        print(f"encleak bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
