@@ -47,9 +47,11 @@ signoff:
 	$(BIN)/wirecode --build $(BUILD) kit-check || status=1; \
 	tail -n 1 $(BUILD)/signoff.txt; exit $$status
 
-# the datasheets read the kit table, so it is taken from a fresh kit bench before they are written
+# signoff extract reads the committed layouts, and the datasheets read the kit table, so the layouts
+# go in first and the kit table comes from a fresh kit bench before the datasheets are written
 update: venv
 	$(BIN)/wirecode --build $(BUILD) views --layout
+	$(BIN)/wirecode --build $(BUILD) update --layout
 	$(MAKE) --no-print-directory lib
 	$(BIN)/wirecode kit-rows signoff/kit.toml
 	$(SIGNOFF) --only spec

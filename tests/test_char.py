@@ -154,3 +154,43 @@ def test_follower_pulses_opposite_its_pin(tmp_path):
     assert re.search(r"(?m)^vz z 0 pulse\(0 1\.8 ", deck)
     assert re.search(r"(?m)^vzn zn 0 pulse\(1\.8 0 ", deck)
     assert re.search(r"(?m)^alter @vzn\[pulse\] = \[ 1\.8 0 ", deck)
+
+
+def test_one_run_measures_every_output_of_a_pin_and_state(tmp_path):
+    from wirecode.char import run
+
+    (tmp_path / "wc_genc_1.spice").write_text("* stand-in\n")
+    arcs, _ = run.jobs_for(cells.cell("wc_genc_1"), CORNERS["tt"], tmp_path, tmp_path)
+    b_runs = [arc for arc in arcs if arc.pin == "B"]
+    assert len(b_runs) == 2 and all(set(arc.outputs) == {"OT", "OTN"} for arc in b_runs)
+    for arc in b_runs:
+        senses = {arc.output: arc.sense} | arc.others
+        assert senses["OT"] != senses["OTN"]
+    deck = sim.arc_deck(b_runs[0])
+    assert re.search(r"(?m)^cload ot 0 1f$", deck) and re.search(r"(?m)^cload_otn otn 0 1f$", deck)
+    assert re.search(r"(?m)^alter cload_otn = ", deck)
+    pairs = run.expanded(b_runs[0], {"OT": "ot points", "OTN": "otn points"})
+    assert {(arc.output, points) for arc, points in pairs} == {("OT", "ot points"), ("OTN", "otn points")}
+    assert all(arc.others == {} for arc, _ in pairs)
+
+
+def test_energy_of_a_run_leaves_out_the_other_rising_output(tmp_path):
+    # Y follows A, W opposes it, and the supply draws a steady 1 uA: the two events differ only by the
+    # C V^2 of W, which rises in the second event
+    import numpy
+    vdd, load = 1.8, 0.002
+    time = numpy.linspace(0, 8e-9, 1601)
+    edge, width = sim.ramp(0.05), sim.settle(load)
+    vin = numpy.interp(time, [0, 1e-9, (1 + edge) * 1e-9, (1 + edge + width) * 1e-9, (1 + 2 * edge + width) * 1e-9, 9e-9],
+                       [0, 0, vdd, vdd, 0, 0])
+    vy = numpy.interp(time, [0, 1.02e-9, 1.3e-9, 4.5e-9, 4.8e-9, 9e-9], [0, 0, vdd, vdd, 0, 0])
+    rows = [" time v(a) v(y) i(vvdd) i(va) v(w)"] + [f" {t:.6e} {a:.6e} {y:.6e} -1e-6 0 {vdd - y:.6e}"
+                                                     for t, a, y in zip(time, vin, vy)]
+    (tmp_path / "point_0_0.txt").write_text("\n".join(rows) + "\n")
+    arc = sim.Arc(cells.cell("wc_inv_1"), CORNERS["tt"], "A", "Y", {}, "positive", tmp_path, tmp_path / "n.spice",
+                  slews=(0.05,), loads=(load,), others={"W": "negative"})
+    points = sim.measure_arc(arc)[(0, 0)]
+    window = points["rise"]["window"]
+    assert points["fall"]["window"] == pytest.approx(window)
+    assert points["rise"]["energy"] - points["fall"]["energy"] == pytest.approx(load * vdd * vdd, rel=1e-3)
+    assert points["rise"]["energy"] == pytest.approx(vdd * 1e-6 * window * 1e-9 * 1e12, rel=1e-3)

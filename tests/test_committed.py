@@ -75,3 +75,17 @@ def test_view_not_built(tree):
     (build / "cells" / "wc_inv_1" / "wc_inv_1.lef").unlink()
     with pytest.raises(committed.ViewError, match="wc_inv_1.lef: not built"):
         committed.update(build, NAMES)
+
+
+def test_layout_update_copies_only_the_layout_views(tree):
+    build, root, seen = tree
+    committed.update_layout(build, NAMES)
+    assert sorted(path.name for path in (root / "cells" / "wc_inv_1").iterdir()) == ["wc_inv_1.lef", "wc_inv_1.mag"]
+    assert not (root / "doc" / "kit.csv").exists() and seen == []
+
+
+def test_layout_update_of_an_unbuilt_cell_fails(tree):
+    build, root, _ = tree
+    (build / "cells" / "wc_inv_1" / "wc_inv_1.lef").unlink()
+    with pytest.raises(committed.ViewError, match="not built"):
+        committed.update_layout(build, NAMES)

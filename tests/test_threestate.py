@@ -132,3 +132,26 @@ def test_three_state_library_reads_back():
     assert str(pin["three_state"]).strip('"') == "!EN"
     kinds = sorted(str(t["timing_type"]) for t in pin.get_groups("timing"))
     assert kinds == ["combinational", "three_state_disable", "three_state_enable"]
+
+
+def _synthetic_for(cell, control, complement, state):
+    entry = _synthetic(False)
+    charges = {control: [2e-15, 2e-15], complement: [1e-15, 1e-15]}
+    for events in entry["three_state"]["Y"]["enable"].values():
+        for event in events.values():
+            event["charges"] = charges
+    arc = sim.Arc(cell, CORNERS["tt"], "A", "Y", state, "negative", None, None)
+    return entry | {"cell": cell, "arcs": [(arc, entry["arcs"][0][1])], "leakage": [(state | {"A": 0}, 0.001)]}
+
+
+@pytest.mark.parametrize("cell, control, complement, state, senses", [
+    (TINV, "EN", "ENB", {"EN": 1, "ENB": 0}, ("positive_unate", "negative_unate")),
+    (GINV, "Z", "ZN", {"Z": 0, "ZN": 1}, ("negative_unate", "positive_unate")),
+])
+def test_three_state_senses_follow_the_release_level(cell, control, complement, state, senses):
+    view = liberty.cell_view(_synthetic_for(cell, control, complement, state), CORNERS["tt"], 5.0)
+    output = next(pin for pin in view["pins"] if pin["name"] == "Y")
+    found = {t["type"]: t for t in output["timings"]}
+    assert (found["three_state_enable"]["sense"], found["three_state_disable"]["sense"]) == senses
+    assert [name for name, _, _ in found["three_state_disable"]["tables"]] == \
+        ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]

@@ -25,6 +25,7 @@ def main(argv=None):
     views_command.add_argument("--layout", action="store_true", help="layout and LEF only, no Verilog or datasheet")
     update_command = commands.add_parser("update", help="copy built views, Liberty and the kit table over the committed ones")
     update_command.add_argument("cells", nargs="*")
+    update_command.add_argument("--layout", action="store_true", help="the .mag and LEF views only")
     commands.add_parser("row", help="write the block netlist and CDL into the build folder")
     commands.add_parser("cells", help="list the catalogue")
     commands.add_parser("kit-cells", help="list the kit counterparts that the kit bench compares")
@@ -47,7 +48,10 @@ def main(argv=None):
             if not arguments.layout:
                 text_views.build_text_views(arguments.build, names)
         elif arguments.command == "update":
-            committed.update(arguments.build, _names(arguments.cells))
+            if arguments.layout:
+                committed.update_layout(arguments.build, _names(arguments.cells))
+            else:
+                committed.update(arguments.build, _names(arguments.cells))
         elif arguments.command == "row":
             from . import row
             for path in row.write(arguments.build):

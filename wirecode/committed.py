@@ -17,6 +17,13 @@ def _copy(build_dir, name, file_name):
     shutil.copyfile(source, cell_dir(name) / file_name)
 
 
+def update_layout(build_dir, names):
+    """The layout views alone, which signoff extract reads before a new cell can be characterised."""
+    for name in names:
+        for suffix in LAYOUT_VIEWS:
+            _copy(Path(build_dir), name, f"{name}{suffix}")
+
+
 def update(build_dir, names):
     """Committed views, Liberty and kit table from the build, for a developer to commit."""
     build_dir = Path(build_dir)

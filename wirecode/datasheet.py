@@ -21,6 +21,7 @@ UNITS = ("1ns", "1V", "1nW", ["1", "pf"])   # so pF, pJ and nW become fF, fJ and
 SITE_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight",
               9: "nine"}
 CONSTRAINTS = {"setup_falling": "{pin} setup to {related} falling", "hold_falling": "{pin} hold after {related} falling"}
+THREE_STATE = {"three_state_enable": "enable", "three_state_disable": "disable"}
 PULSES = {"rise_constraint": "least {related} high pulse", "fall_constraint": "least {related} low pulse"}
 
 # NOTES
@@ -35,6 +36,27 @@ NOTES = {
                  "round (nsdm.2, psdm.2). No island can then meet an island or a band edge of a cell in the "
                  "next row or column, whatever the offset."],
     "wc_fill_1": [PHYSICAL],
+    "wc_genc_1": ["lclayout 0.0.18 (placer meta, router dijkstra, 100 iterations, hash seed 0) had not finished "
+                  "placing the 30 transistors after 600 s, when we stopped it, so cells/wc_genc_1/wc_genc_1.py "
+                  "draws the cell.",
+                  "The cell takes 19 sites. In each device row eight nets sit at an odd number of diffusion ends, so "
+                  "each row needs four strips and three diffusion breaks, and 15 gate columns and 3 breaks fill 18 "
+                  "of the 19 columns.",
+                  "OT and OTN leave through three-state stages, each with a `pfet_01v8_hvt` header on Z and an "
+                  "`nfet_01v8` footer on ZN next to the output, so both float while Z = 1. The XNOR, its input "
+                  "complements, NEG and COR stay on the real rails. A first version gated the whole XNOR behind one "
+                  "header and footer, as Fig. 8 of the paper does. Extracted, its released outputs still followed "
+                  "the charge left on the virtual rails (0.28 V against a pull to 0 after 2.6 ns in signoff's logic "
+                  "check), its wake energy and enable delays depended on what happened while it slept, and at ss "
+                  "it leaked more gated than with its switches on (1.017 at 111), because at 100 C the diffusions "
+                  "on the drooping virtual rails leaked more than the XNOR's subthreshold current saved.",
+                  "X joins the XNOR's outputs to the gates of the OT stage and the Y inverter through a met1 strap, "
+                  "which the LEF covers with OBS. Every pin is on li1 only.",
+                  "Z reaches both headers and ZN both footers through poly across the break between the three-state "
+                  "stages, about 16 squares from the Z contact to the OTN header and about 7 from the ZN contact to "
+                  "the OT footer.",
+                  "COR is written A & !Z in Liberty and Verilog. With the legal pair Z ^ ZN it is the A & ZN of the "
+                  "plan, and the cell makes it as a NOR2 of AN and Z."],
     "wc_dlat_1": ["lclayout could not route the latch. On the 0.24 um grid, hash seed 2 converged and then stopped "
                   "on an assertion in lclayout's router, and seeds 0, 1, 3 and 4 had not converged after about "
                   "200 iterations when we stopped them. On a 0.12 um grid, seed 0 stopped on the same assertion. "
@@ -117,6 +139,15 @@ def _arcs(library, cell, path, name):
                 continue
             related = str(timing["related_pin"]).strip('"')
             where = f"{path}: {name} {related} to {output}"
+            kind = str(timing["timing_type"] or "combinational")
+            if kind in THREE_STATE:
+                # a released output has no internal energy of its own in Liberty
+                points.add(_point(library, timing, "cell_rise", path))
+                arcs.append({"name": f"{related} to {output} ({THREE_STATE[kind]})",
+                             "rise": liberty_reader.entry(timing, "cell_rise", SPECIFY_POINT, where),
+                             "fall": liberty_reader.entry(timing, "cell_fall", SPECIFY_POINT, where),
+                             "energy": None})
+                continue
             if related not in energy:
                 raise DatasheetError(f"{where} has no internal_power")
             rise_power = liberty_reader.entry(energy[related], "rise_power", SPECIFY_POINT, where)
@@ -144,7 +175,7 @@ def _constraints(library, cell, path, name):
         constrained = str(pin.args[0])
         for timing in pin.get_groups("timing"):
             kind = str(timing["timing_type"] or "combinational")
-            if kind in ("combinational", "rising_edge", "falling_edge"):
+            if kind in ("combinational", "rising_edge", "falling_edge") or kind in THREE_STATE:
                 continue
             related = str(timing["related_pin"]).strip('"')
             where = f"{path}: {name} {kind} of {constrained} against {related}"

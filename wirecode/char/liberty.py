@@ -160,15 +160,19 @@ def cell_view(entry, corner, area):
             view["attributes"][1:1] = [("three_state", f'"{released}"')]
             runs = entry["three_state"][output]
             view["attributes"].append(("capacitance", number(runs["capacitance"])))
-            enable, _ = threestate.control(cell, output, cell.complements or {})
+            enable, off = threestate.control(cell, output, cell.complements or {})
+            # a control that releases the output at 1 enables it falling
+            senses = ("negative_unate", "positive_unate") if off else ("positive_unate", "negative_unate")
             tables = [(name, "delay_7x7", format_values(table(runs["enable"], quantity, edge, sim.SLEWS, sim.LOADS)))
                       for name, quantity, edge in (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
                                                    ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))]
-            view["timings"].append({"related_pin": enable, "sense": None, "type": "three_state_enable",
+            view["timings"].append({"related_pin": enable, "sense": senses[0], "type": "three_state_enable",
                                     "tables": tables})
+            # A released output has no transition of its own; OpenSTA asks for the tables all the same.
             tables = [(name, "delay_7x7", format_values(table(runs["disable"], "delay", edge, sim.SLEWS, sim.LOADS)))
                       for name, edge in (("cell_rise", "rise"), ("cell_fall", "fall"))]
-            view["timings"].append({"related_pin": enable, "sense": None, "type": "three_state_disable",
+            tables += [(name, "scalar", '            "0"') for name in ("rise_transition", "fall_transition")]
+            view["timings"].append({"related_pin": enable, "sense": senses[1], "type": "three_state_disable",
                                     "tables": tables})
         if latch:
             enable = cell.latch["enable"]

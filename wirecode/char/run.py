@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import multiprocessing
 import os
@@ -56,10 +57,30 @@ def jobs_for(cell, corner, build_dir, extracted_dir):
                     continue
                 folder = base / f"{pin}_{output}_{_state_name(state)}"
                 arcs.append(sim.Arc(cell, corner, pin, output, state, sense, folder, netlist, followers=followers))
+    arcs = merged(arcs)
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
     states = [state for state in states if _legal(state, complements, None)]
     leakage = sim.Leakage(cell, corner, base / "leakage", netlist, states if cell.inputs else [])
     return arcs, [leakage] + others
+
+
+def merged(arcs):
+    """One run for the arcs that share a pin, a side state and followers, each output measured in it."""
+    runs = {}
+    for arc in arcs:
+        key = (arc.pin, tuple(sorted(arc.state.items())), arc.followers)
+        if key in runs:
+            runs[key].others[arc.output] = arc.sense
+        else:
+            runs[key] = dataclasses.replace(arc, others={})
+    return list(runs.values())
+
+
+def expanded(arc, outcome):
+    """(arc, points) for each output that a run measured."""
+    senses = {arc.output: arc.sense} | arc.others
+    return [(dataclasses.replace(arc, output=name, sense=senses[name], others={}), points)
+            for name, points in outcome.items()]
 
 
 def _with_complements(state, complements):
@@ -107,7 +128,7 @@ def characterise(names, corner_names, build_dir, extracted_dir, workers=None):
     results = {id(jobs[k]): outcome for k, outcome in zip(order, outcomes)}
     out = {}
     for corner_name, cell, arcs, others in plan:
-        entry = {"cell": cell, "arcs": [(arc, results[id(arc)]) for arc in arcs]}
+        entry = {"cell": cell, "arcs": [pair for arc in arcs for pair in expanded(arc, results[id(arc)])]}
         if cell.latch:
             entry["latch"] = {job.kind: results[id(job)] for job in others}
             entry["leakage"] = entry["latch"]["leakage"]

@@ -36,6 +36,11 @@ class Arc:
     slews: tuple = SLEWS
     loads: tuple = LOADS
     followers: tuple = ()      # inputs that switch with the pin as its complement (legal = "Z ^ ZN")
+    others: dict = field(default_factory=dict)   # more outputs, and their senses, that the same run switches
+
+    @property
+    def outputs(self):
+        return [self.output, *self.others]
 
 
 @dataclass
@@ -81,21 +86,23 @@ def arc_deck(arc):
     lines += _sources(arc.cell, arc.corner, arc.state)
     lines.append(f"v{pin} {pin} 0 pulse(0 {vdd:g} 1n 10p 10p 5n 100n)")
     lines += [f"v{name.lower()} {name.lower()} 0 pulse({vdd:g} 0 1n 10p 10p 5n 100n)" for name in arc.followers]
-    lines += [f"cload {output} 0 1f", "", ".control",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-              f"save v({pin}) v({output}) i(vvdd) i(v{pin})"]
+    # every output carries the same load, as in signoff's runs
+    loads = {name.lower(): "cload" if name == arc.output else f"cload_{name.lower()}" for name in arc.outputs}
+    lines += [f"{load} {name} 0 1f" for name, load in loads.items()]
+    probes = " ".join([f"v({pin})"] + [f"v({name})" for name in loads] + ["i(vvdd)", f"i(v{pin})"])
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", f"save {probes}"]
     for (i, slew), (j, load) in itertools.product(enumerate(arc.slews), enumerate(arc.loads)):
         edge = ramp(slew)
         width = settle(load)
         stop = 1.0 + 2 * (edge + width)
         step = max(min(edge / 20.0, 0.004), 0.0005)
-        lines += [f"alter cload = {load * 1e-12:.6e}",
-                  f"alter @v{pin}[pulse] = [ 0 {vdd:g} 1e-9 {edge * 1e-9:.6e} {edge * 1e-9:.6e} "
+        lines += [f"alter {name} = {load * 1e-12:.6e}" for name in loads.values()]
+        lines += [f"alter @v{pin}[pulse] = [ 0 {vdd:g} 1e-9 {edge * 1e-9:.6e} {edge * 1e-9:.6e} "
                   f"{width * 1e-9:.6e} {2 * stop * 1e-9:.6e} ]"]
         lines += [f"alter @v{name.lower()}[pulse] = [ {vdd:g} 0 1e-9 {edge * 1e-9:.6e} {edge * 1e-9:.6e} "
                   f"{width * 1e-9:.6e} {2 * stop * 1e-9:.6e} ]" for name in arc.followers]
         lines += [f"tran {step * 1e-9 / 10:.4e} {(stop + 0.1) * 1e-9:.6e} 0 {step * 1e-9:.4e}",
-                  f"wrdata point_{i}_{j}.txt v({pin}) v({output}) i(vvdd) i(v{pin})",
+                  f"wrdata point_{i}_{j}.txt {probes}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -131,16 +138,20 @@ def _ngspice(folder, deck):
 
 
 def run_arc(arc):
-    """Delay, transition and energy of both edges at every table point."""
+    """Delay, transition and energy of both edges at every table point, for each output of the run."""
     _open(arc.folder)
     _ngspice(arc.folder, arc_deck(arc))
-    return measure_arc(arc)
+    return {name: measure_arc(arc, name) for name in arc.outputs}
 
 
-def measure_arc(arc):
+def measure_arc(arc, output=None):
+    """One output's points. Its energy is the supply's less the C V^2 of every other output that rises
+    in the same event, so that liberty.internal_energy takes out its own load only."""
+    output = output or arc.output
+    senses = {arc.output: arc.sense} | arc.others
     vdd = arc.corner.vdd
-    pin, output = arc.pin.lower(), arc.output.lower()
-    names = [f"v({pin})", f"v({output})", "i(vvdd)", f"i(v{pin})"]
+    pin = arc.pin.lower()
+    names = [f"v({pin})", f"v({output.lower()})", "i(vvdd)", f"i(v{pin})"]
     points = {}
     for (i, slew), (j, load) in itertools.product(enumerate(arc.slews), enumerate(arc.loads)):
         wave = measure.read_wrdata(arc.folder / f"point_{i}_{j}.txt", names)
@@ -148,20 +159,22 @@ def measure_arc(arc):
         edge, width = ramp(slew), settle(load)
         rise_start, fall_start = 1.0, 1.0 + edge + width
         stop = 1.0 + 2 * (edge + width)
-        out_rise_first = arc.sense == "positive"
         events = {}
         for in_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, stop)):
-            out_edge = in_edge if out_rise_first else ("fall" if in_edge == "rise" else "rise")
+            edges = {name: in_edge if sense == "positive" else ("fall" if in_edge == "rise" else "rise")
+                     for name, sense in senses.items()}
+            out_edge = edges[output]
             try:
-                delay = measure.event_delay(time, wave[f"v({pin})"], wave[f"v({output})"], vdd, in_edge,
+                delay = measure.event_delay(time, wave[f"v({pin})"], wave[f"v({output.lower()})"], vdd, in_edge,
                                             out_edge, start - 0.5, MIDDLE, MIDDLE)
-                slope = measure.transition(time, wave[f"v({output})"], vdd, out_edge, after=start - 0.5,
+                slope = measure.transition(time, wave[f"v({output.lower()})"], vdd, out_edge, after=start - 0.5,
                                            lower_pct=LOWER, upper_pct=UPPER)
             except measure.MeasureError as error:
                 raise SimulationError(f"{arc.folder}/point_{i}_{j}.txt: {error}") from None
             energy = measure.supply_energy(time * 1e-9, wave["i(vvdd)"], vdd, start * 1e-9, end * 1e-9)
+            energy -= sum(load * 1e-12 * vdd * vdd for name, edge in edges.items() if name != output and edge == "rise")
             charge = measure.integral(time * 1e-9, wave[f"i(v{pin})"], start * 1e-9, end * 1e-9)
-            settled = wave[f"v({output})"][(time > end - 0.05) & (time <= end)]
+            settled = wave[f"v({output.lower()})"][(time > end - 0.05) & (time <= end)]
             target = vdd if out_edge == "rise" else 0.0
             if settled.size == 0 or abs(settled[-1] - target) > 0.01 * vdd:
                 raise SimulationError(f"{arc.folder}/point_{i}_{j}.txt: output has not settled by {end:.2f} ns")

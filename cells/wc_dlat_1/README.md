@@ -40,13 +40,18 @@ The cell is 14.4 um2 (4.32 x 3.33 um, nine sites), from the SIZE in cells/wc_dla
 
 ## Timing and power
 
-| corner | VDD (V) | temperature (°C) | D to Q rise (ns) | D to Q fall (ns) | D to Q energy (fJ) | G to Q rise (ns) | G to Q fall (ns) | G to Q energy (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0.148 | 0.229 | 18.8 | 0.129 | 0.201 | 16.1 | 7.59 |
-| ss | 1.60 | 100 | 0.243 | 0.381 | 15.0 | 0.210 | 0.344 | 12.9 | 11.8 |
-| ff | 1.95 | -40 | 0.103 | 0.152 | 21.8 | 0.0905 | 0.129 | 18.8 | 19.5 |
+| corner | VDD (V) | temperature (°C) | leakage (pW) |
+|---|---|---|---|
+| tt | 1.80 | 25 | 7.59 |
+| ss | 1.60 | 100 | 11.8 |
+| ff | 1.95 | -40 | 19.5 |
 
-Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states.
+| arc | tt rise (ns) | tt fall (ns) | tt energy (fJ) | ss rise (ns) | ss fall (ns) | ss energy (fJ) | ff rise (ns) | ff fall (ns) | ff energy (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| D to Q | 0.148 | 0.229 | 18.8 | 0.243 | 0.381 | 15.0 | 0.103 | 0.152 | 21.8 |
+| G to Q | 0.129 | 0.201 | 16.1 | 0.210 | 0.344 | 12.9 | 0.0905 | 0.129 | 18.8 |
+
+Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states. An enable row gives the output leaving the released state for 1 (rise) and 0 (fall), and a disable row the output released from 0 (rise) and 1 (fall); Liberty gives a released output no internal energy.
 
 All figures on this page that come from Liberty are read from lib/wirecode__tt_025C_1v80.lib, lib/wirecode__ss_100C_1v60.lib and lib/wirecode__ff_n40C_1v95.lib, which `wirecode char` writes from ngspice runs on the `signoff extract` netlist.
 

@@ -27,13 +27,17 @@ The cell is 4.80 um2 (1.44 x 3.33 um, three sites), from the SIZE in cells/wc_in
 
 ## Timing and power
 
-| corner | VDD (V) | temperature (°C) | A to Y rise (ns) | A to Y fall (ns) | A to Y energy (fJ) | leakage (pW) |
-|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0.0654 | 0.0393 | 2.32 | 1.32 |
-| ss | 1.60 | 100 | 0.0878 | 0.0565 | 2.00 | 2.50 |
-| ff | 1.95 | -40 | 0.0531 | 0.0280 | 2.53 | 3.71 |
+| corner | VDD (V) | temperature (°C) | leakage (pW) |
+|---|---|---|---|
+| tt | 1.80 | 25 | 1.32 |
+| ss | 1.60 | 100 | 2.50 |
+| ff | 1.95 | -40 | 3.71 |
 
-Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states.
+| arc | tt rise (ns) | tt fall (ns) | tt energy (fJ) | ss rise (ns) | ss fall (ns) | ss energy (fJ) | ff rise (ns) | ff fall (ns) | ff energy (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| A to Y | 0.0654 | 0.0393 | 2.32 | 0.0878 | 0.0565 | 2.00 | 0.0531 | 0.0280 | 2.53 |
+
+Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states. An enable row gives the output leaving the released state for 1 (rise) and 0 (fall), and a disable row the output released from 0 (rise) and 1 (fall); Liberty gives a released output no internal energy.
 
 All figures on this page that come from Liberty are read from lib/wirecode__tt_025C_1v80.lib, lib/wirecode__ss_100C_1v60.lib and lib/wirecode__ff_n40C_1v95.lib, which `wirecode char` writes from ngspice runs on the `signoff extract` netlist.
 
