@@ -72,8 +72,8 @@ def test_inverter_area(inverter):
 
 def test_typical_rise_delay_is_the_liberty_entry(inverter):
     expected = _liberty_entry(TYPICAL, "wc_inv_1", "cell_rise", 2, 2)
-    column = _row(inverter, "corner").index("A to Y rise (ns)")
-    printed = _row(inverter, "tt")[column]
+    column = _row(inverter, "arc").index("tt rise (ns)")
+    printed = _row(inverter, "A to Y")[column]
     assert printed == f"{expected:.3g}"
     assert float(printed) == pytest.approx(expected, rel=1e-3)
     assert "0.05 ns input slew and 0.002 pF load (index 2, 2" in inverter
@@ -83,7 +83,9 @@ def test_every_corner_has_figures(inverter):
     for corner, supply in (("tt", "1.80"), ("ss", "1.60"), ("ff", "1.95")):
         row = _row(inverter, corner)
         assert row[1] == supply
-        assert len(row) == 7 and all(row)
+        assert len(row) == 4 and all(row)
+    arc = _row(inverter, "A to Y")
+    assert len(arc) == 10 and all(arc)
     assert "lib/wirecode__ss_100C_1v60.lib" in inverter
 
 
