@@ -2,8 +2,9 @@ Design review
 =============
 
 We keep one row here for each of the fourteen findings of "Design review of the wirecode plan"
-(R1 to R14) and for each of the four cases from the second review of the plan (S1 to S4, issue 6
-of the tracker). S1 to S4 were checked by reading the plan, since none of the parts they concern
+(R1 to R14), for each of the four cases from the second review of the plan (S1 to S4, issue 6
+of the tracker), and for each finding of the later rounds (C1 to C5, E1, E2, V1 to V3) once the
+part it concerns is built (C4 so far). S1 to S4 were checked by reading the plan, since none of the parts they concern
 exists yet, and each holds for the plan as written. None of their fixes is built yet, and the rule
 each one sets is written into the description of the part in ``wirecode/cells.py``. Plan steps are the numbered steps of "wirecode architecture", section "Order of work".
 
@@ -70,8 +71,12 @@ so and names the plan step that will build it, and the same item stands as a row
      - An ``encleak`` bench on ``wc_genc_1`` alone on its own supply: 000 and 111, with Z = 1
        against Z = 0, at every corner. It runs with gmin at 1e-15, and again at 1e-16, and the two
        runs must agree within 10%.
-     - not built yet: plan step 4 (``encleak``). The Liberty leakage of every built cell is
-       already simulated with gmin at 1e-15 S, in our runs and in signoff's (``[spice]``).
+     - ``encleak`` on ``wc_genc_1``, with the binding rows ``encleak_000_ratio``,
+       ``encleak_111_ratio`` and ``encleak_gmin_spread`` in signoff's spec check at tt, ss and ff,
+       met but for ``encleak_111_ratio`` at ss (1.07), which stands in ``signoff/pending`` with the
+       designs tried.
+       ``wc_nenc_1`` beside it waits for that cell (plan step 7). The Liberty leakage of every
+       built cell is simulated with gmin at 1e-15 S, in our runs and in signoff's (``[spice]``).
    * - R6
      - medium
      - A row is held at 111 at ss, then the bus goes to 011 and G rises. PP is valid only after each
@@ -194,3 +199,13 @@ so and names the plan step that will build it, and the same item stands as a row
        and ff, met in the run that wrote ``doc/kit.csv`` (0.72 and 0.53 at tt). The XOR and OAI
        pairs wait for ``wc_cdec_1`` and ``wc_ndec_1`` (plan step 7). Energy half: not built yet,
        plan step 8 (energy study).
+   * - C4
+     - medium
+     - Only ``wc_gdec_1`` had the Z ^ ZN legal rule. ``logic`` on ``wc_genc_1`` then walks Z = ZN
+       = 0, where no gated output can be driven, so a correct cell fails and the encoder-swap fault
+       counts for nothing.
+     - ``legal = "Z ^ ZN"`` on every cell that takes both senses, ``wc_genc_1`` first.
+     - signoff ``logic`` on ``wc_genc_1`` (``[[cell]]`` with ``legal = "Z ^ ZN"`` in
+       ``signoff/wirecode.toml``) at tt, ss and ff, and the ``encoder_swap`` fault
+       (``tests/faults/encoder_swap.patch``), which signoff's ``faults`` check sees fail that
+       ``logic`` item.

@@ -43,8 +43,10 @@ NOTES = {
                   "each row needs four strips and three diffusion breaks, and 15 gate columns and 3 breaks fill 18 "
                   "of the 19 columns.",
                   "OT and OTN leave through three-state stages, each with a `pfet_01v8_hvt` header on Z and an "
-                  "`nfet_01v8` footer on ZN next to the output, so both float while Z = 1. The XNOR, its input "
-                  "complements, NEG and COR stay on the real rails. A first version gated the whole XNOR behind one "
+                  "`nfet_01v8` footer on ZN at the rails, so both float while Z = 1. The node between an enable "
+                  "and its data device follows the released output, so the enable delay does not depend on what "
+                  "happened while the output was released. The XNOR, its input complements, NEG and COR stay on "
+                  "the real rails. A first version gated the whole XNOR behind one "
                   "header and footer, as Fig. 8 of the paper does. Extracted, its released outputs still followed "
                   "the charge left on the virtual rails (0.28 V against a pull to 0 after 2.6 ns in signoff's logic "
                   "check), its wake energy and enable delays depended on what happened while it slept, and at ss "
@@ -52,9 +54,9 @@ NOTES = {
                   "on the drooping virtual rails leaked more than the XNOR's subthreshold current saved.",
                   "X joins the XNOR's outputs to the gates of the OT stage and the Y inverter through a met1 strap, "
                   "which the LEF covers with OBS. Every pin is on li1 only.",
-                  "Z reaches both headers and ZN both footers through poly across the break between the three-state "
-                  "stages, about 16 squares from the Z contact to the OTN header and about 7 from the ZN contact to "
-                  "the OT footer.",
+                  "Z reaches both headers over the p strips and ZN both footers under the n strips, on poly beside "
+                  "the rails, about 25 and 21 squares from their contacts to the OTN stage. The X and Y devices of "
+                  "the stages sit 0.23 um in from the rails to clear this poly.",
                   "COR is written A & !Z in Liberty and Verilog. With the legal pair Z ^ ZN it is the A & ZN of the "
                   "plan, and the cell makes it as a NOR2 of AN and Z."],
     "wc_dlat_1": ["lclayout could not route the latch. On the 0.24 um grid, hash seed 2 converged and then stopped "

@@ -6,8 +6,10 @@ with Pre-Encoded Mechanism" (sections 2 and 3). The multiplier group wants exact
 lowest energy per operation at 1.8 V, so every cell is judged on energy first and speed second.
 
 This release holds the template, the inverter `wc_inv_1`, the transparent latch `wc_dlat_1`, the
-well tap `wc_tap_1`, the fill `wc_fill_1`, their Liberty at three corners from our own ngspice
-runs, and a first routed block (the operand register of the gated row with its G driver).
+gated encoder `wc_genc_1`, the well tap `wc_tap_1`, the fill `wc_fill_1`, their Liberty at three
+corners from our own ngspice runs, the golden model of a partial-product row (`wirecode/booth.py`),
+and a routed block (the operand register of the gated row with its G driver, and the encoder on the
+latched triplet).
 Everything the plan asks for and we have not built yet is listed in `signoff/pending`.
 
 ## Commands
@@ -92,6 +94,7 @@ wide as the cores runs the sessions. The inputs are straight ramps.
 | quantity | how |
 |---|---|
 | delay | input at 50% to output at 50%, searched from the start of the event, so a slow ramp may give a negative delay |
+| side inputs | every state of the inputs in the output's function that lets the pin switch it; inputs outside the function are held at 0, and a complement pin (ZN of Z) switches with its pin |
 | transition | 20% to 80% of the output swing; the input ramp's 20% to 80% time is the table's slew |
 | axes | slew 0.01 to 1 ns and load 0.0005 to 0.05 pF, 7 x 7 |
 | internal energy | supply energy over the event, less leakage over the window and, for a rising output, C V^2 of the load |
@@ -99,7 +102,7 @@ wide as the cores runs the sessions. The inputs are straight ramps.
 | leakage | operating point per input state with gmin at 1e-15 S, because the default 1e-12 S adds about 1.8 pA across every reverse-biased junction; a closed latch holds the D it shows, chosen by a nodeset on Q and on its storage node |
 | setup and hold | D against G falling, 3 x 3 (G slew x D slew), bisection of 8 steps from a bracket of one to two D-to-Q delays, widened at most 4 times |
 | pulse width | least high pulse on G that passes D both ways, bisection as above |
-| three-state enable | control pin at 50% to output at 50%, the output starting at the other rail, 7 x 7 |
+| three-state enable | control pin at 50% to output at 50%, 7 x 7; the output is held at the other rail through 500 ohm until 20 ps before the control edge, because a gated stage can still drive its released output from the charge on its virtual rails |
 | three-state disable | control pin at 50% to the released output moving 10% of the swing, pulled toward the other rail through 100 kohm from the control's 50% point, 7 x 7 |
 | released output capacitance | charge from a source that ramps the released pin, over the swing |
 
@@ -149,6 +152,27 @@ datasheet). The kit's own Liberty gives 19.8 and 19.0 fJ for the latch and 5.33 
 inverter's leakage, more than 15% from this bench, because it follows other power and leakage
 conventions, so we compare only on this bench.
 
+## Encoder leakage
+
+The `encleak` bench (`wirecode/bench/encleak.py`, run by signoff at every corner) puts `wc_genc_1`
+alone on its own supply at the triplets 000 and 111, with Z = 1 (OT and OTN released) and with Z = 0,
+and solves one operating point at gmin 1e-15 S and another at 1e-16 S. signoff binds the gated
+leakage below the leakage with the switches on, for each code at every corner, and the two gmin runs
+within 10% of each other. A stretch row asks for 0.30.
+
+| | 000 gated | 000 switches on | 111 gated | 111 switches on |
+|---|---|---|---|---|
+| tt (pW) | 9.50 | 12.1 | 16.6 | 19.2 |
+| ss (pW) | 21.5 | 22.1 | 23.8 | 22.3 |
+| ff (pW) | 23.5 | 30.9 | 37.4 | 44.6 |
+
+These are the figures of `signoff run signoff/wirecode.toml` on the commit that brought
+`wc_genc_1`. Only the two three-state output stages are gated. The ratio is met at tt and ff (0.78 to
+0.86) and at ss for 000 (0.97), and missed at ss for 111 (1.07), because at 100 C the diffusions of
+the floating outputs leak more than the stacked enables save. That miss stands in `signoff/pending`
+with the designs we tried, and the datasheet of `wc_genc_1` says why the XNOR is not gated as in the
+paper's Fig. 8.
+
 ## Template
 
 All lengths are in um. The values live in `tech/sky130_wc.py`.
@@ -179,7 +203,7 @@ column, whatever the offset.
 
 | folder | contents |
 |---|---|
-| `wirecode/` | the catalogue (`cells.py`), template loader, CDL reader, finishing pass, gdstk drawing helpers (`draw.py`), view builders, row generator, characteriser (`char/`), kit bench (`bench/`), datasheets, command line |
+| `wirecode/` | the catalogue (`cells.py`), template loader, CDL reader, finishing pass, gdstk drawing helpers (`draw.py`), view builders, row generator, golden model of a partial-product row (`booth.py`), characteriser (`char/`), benches run by signoff (`bench/`), datasheets, command line |
 | `lib/` | Liberty, one file per corner (generated) |
 | `tech/` | lclayout technology file, Magic finishing script, site LEF (generated) |
 | `cells/<cell>/` | every view of one cell |
