@@ -1,7 +1,7 @@
 import pytest
 
 from wirecode import cells
-from wirecode.bench import encleak, kit
+from wirecode.bench import encleak, run
 from wirecode.char.corners import CORNERS, header
 
 VDD = 1.8
@@ -36,7 +36,7 @@ def test_every_state_is_a_legal_pair():
 def test_missing_netlist_fails(tmp_path):
     path = tmp_path / "header.spice"
     path.write_text(header(CORNERS["tt"]))
-    with pytest.raises(kit.BenchError, match="ngspice failed"):
+    with pytest.raises(run.BenchError, match="ngspice failed"):
         encleak.measure(cells.cell("wc_genc_1"), tmp_path / "run", VDD, path, tmp_path / "nokit.spice")
 
 

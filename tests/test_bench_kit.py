@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from wirecode.bench import figures, kit
+from wirecode.bench import figures, kit, run
 from wirecode.cells import Cell, Kit, _pins
 from wirecode.char.corners import CORNERS, header
 
@@ -99,7 +99,7 @@ def test_energy_of_a_known_capacitor(setup):
     cell = _inverter("test_inv_wide", "test_inv_wide")
     pair = kit.pair(cell, netlist, netlist, lef, lef)
     load = 0.5
-    kit.run_ngspice(folder / "wide", kit.transient_deck([pair], VDD, head, [netlist], load), "transient")
+    run.ngspice(folder / "wide", kit.transient_deck([pair], VDD, head, [netlist], load), "transient")
     names = [f"i(vtst_wc_vdd)", "v(tst_wc_a)", "v(tst_wc_y)", "i(vtst_wc_a)"]
     waves = kit.measure.read_wrdata(folder / "wide" / "waves.txt", names)
     events = kit.events(pair[0], waves, VDD, 0.0, load)
@@ -112,24 +112,24 @@ def test_energy_of_a_known_capacitor(setup):
 
 # MISSING OR GARBLED INPUT
 def test_garbled_echo_fails():
-    with pytest.raises(kit.BenchError, match="garbled"):
-        kit.parse_echoes("leakage x 1.0e-12\nleakage y nan?\n", "leakage", ["x", "y"], "out")
+    with pytest.raises(run.BenchError, match="garbled"):
+        run.parse_echoes("leakage x 1.0e-12\nleakage y nan?\n", "leakage", ["x", "y"], "out")
 
 
 def test_missing_echo_fails():
-    with pytest.raises(kit.BenchError, match="no leakage printed for y"):
-        kit.parse_echoes("leakage x 1.0e-12\n", "leakage", ["x", "y"], "out")
+    with pytest.raises(run.BenchError, match="no leakage printed for y"):
+        run.parse_echoes("leakage x 1.0e-12\n", "leakage", ["x", "y"], "out")
 
 
 def test_missing_netlist_or_subcircuit_fails(cases, tmp_path):
-    with pytest.raises(kit.BenchError, match="not found"):
+    with pytest.raises(run.BenchError, match="not found"):
         kit.read_subckt(tmp_path / "absent.spice", "test_inv")
-    with pytest.raises(kit.BenchError, match="no subcircuit"):
+    with pytest.raises(run.BenchError, match="no subcircuit"):
         kit.read_subckt(cases / "kit_pair.spice", "nokit_inv")
 
 
 def test_missing_lef_macro_fails(cases):
-    with pytest.raises(kit.BenchError, match="no SIZE"):
+    with pytest.raises(run.BenchError, match="no SIZE"):
         kit.lef_area(cases / "kit_pair.lef", "nokit_inv")
 
 
@@ -137,7 +137,7 @@ def test_port_that_is_neither_rail_nor_pin_fails(cases):
     cell = Cell("test_inv", "inverter", _pins("A", "Y"), {"Y": "!A"},
                 kit=Kit("test_inv", {"A": "A", "Y": "Z"}, "tst"))
     side = kit.pair(cell, cases / "kit_pair.spice", cases / "kit_pair.spice", None, None)[1]
-    with pytest.raises(kit.BenchError, match="port Y"):
+    with pytest.raises(run.BenchError, match="port Y"):
         side.instance("", "vdd")
 
 

@@ -164,3 +164,27 @@ def to_layout(cell):
             text.valign = db.VAlign.NoVAlign
             shape.text = text
     return result
+
+
+def from_tables(name, tech, tables):
+    """A drawn cell from its script's tables, given as a mapping such as the script's globals():
+    SITES, NDIFF, PDIFF, GATE_EXTENSION, POLY, POLY_CONTACTS, DIFF_CONTACTS, LI1 (net to boxes),
+    MCONS, MET1 and PINS (net, x, y)."""
+    cell = gdstk.Cell(name)
+    bands(cell, tables["SITES"] * tech.unit_cell_width, tech)
+
+    for side, table in (("n", tables["NDIFF"]), ("p", tables["PDIFF"])):
+        for columns, box in table:
+            strip(cell, side, columns, box, tables["GATE_EXTENSION"], tech)
+    wires(cell, t.POLY, tables["POLY"])
+    poly_pads(cell, tables["POLY_CONTACTS"])
+    for x, y, axis in tables["DIFF_CONTACTS"]:
+        contact(cell, x, y, axis)
+
+    for boxes in tables["LI1"].values():
+        wires(cell, t.LI1, boxes)
+    mcons(cell, tables["MCONS"])
+    wires(cell, t.MET1, tables["MET1"])
+    for net, x, y in tables["PINS"]:
+        pin(cell, net, tables["LI1"][net], x, y, tech)
+    return to_layout(cell)

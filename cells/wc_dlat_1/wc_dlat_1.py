@@ -1,8 +1,5 @@
 # wc_dlat_1 is drawn here because lclayout could not route the latch.
-import gdstk
-
-from wirecode import template as t
-from wirecode.draw import bands, contact, mcons, pin, poly_pads, strip, to_layout, wires
+from wirecode.draw import from_tables
 
 SITES = 9
 
@@ -92,21 +89,4 @@ PINS = [("D", 720, 1295), ("G", 720, 1665), ("Q", 4080, 1665)]
 
 
 def draw(name, tech):
-    cell = gdstk.Cell(name)
-    bands(cell, SITES * tech.unit_cell_width, tech)
-
-    for side, table in (("n", NDIFF), ("p", PDIFF)):
-        for columns, box in table:
-            strip(cell, side, columns, box, GATE_EXTENSION, tech)
-    wires(cell, t.POLY, POLY)
-    poly_pads(cell, POLY_CONTACTS)
-    for x, y, axis in DIFF_CONTACTS:
-        contact(cell, x, y, axis)
-
-    for boxes in LI1.values():
-        wires(cell, t.LI1, boxes)
-    mcons(cell, MCONS)
-    wires(cell, t.MET1, MET1)
-    for net, x, y in PINS:
-        pin(cell, net, LI1[net], x, y, tech)
-    return to_layout(cell)
+    return from_tables(name, tech, globals())

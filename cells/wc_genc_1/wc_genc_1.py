@@ -1,7 +1,4 @@
-import gdstk
-
-from wirecode import template as t
-from wirecode.draw import bands, contact, mcons, pin, poly_pads, strip, to_layout, wires
+from wirecode.draw import from_tables
 
 SITES = 19
 
@@ -66,6 +63,8 @@ BRIDGES = [
     (2325, 3040, 4875, 3190),    # Z
     (2805, 140, 4875, 290),      # ZN
 ]
+POLY += BRIDGES
+
 # pad around each poly licon: licon centre, enclosure in x and in y, then the axis along which
 # li1 runs past the licon. Some pads sit off their gate's centre to keep li.3 from the next
 # wire or poly.2 from the next pad.
@@ -140,21 +139,4 @@ PINS = [("A", 1200, 1665), ("B", 7920, 925), ("C", 6960, 1665), ("Z", 2160, 2035
 
 
 def draw(name, tech):
-    cell = gdstk.Cell(name)
-    bands(cell, SITES * tech.unit_cell_width, tech)
-
-    for side, table in (("n", NDIFF), ("p", PDIFF)):
-        for columns, box in table:
-            strip(cell, side, columns, box, GATE_EXTENSION, tech)
-    wires(cell, t.POLY, POLY + BRIDGES)
-    poly_pads(cell, POLY_CONTACTS)
-    for x, y, axis in DIFF_CONTACTS:
-        contact(cell, x, y, axis)
-
-    for boxes in LI1.values():
-        wires(cell, t.LI1, boxes)
-    mcons(cell, MCONS)
-    wires(cell, t.MET1, MET1)
-    for net, x, y in PINS:
-        pin(cell, net, LI1[net], x, y, tech)
-    return to_layout(cell)
+    return from_tables(name, tech, globals())

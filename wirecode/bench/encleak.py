@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 from .. import cells
-from . import kit
+from .run import BenchError, environment, ngspice, parse_echoes
 
 CELL = "wc_genc_1"
 CODES = {"000": (0, 0, 0), "111": (1, 1, 1)}
@@ -46,35 +45,31 @@ def deck(cell, vdd, header, netlist):
 
 def measure(cell, folder, vdd, header, netlist):
     """Figures in the units the bench prints: leakage in pW per state and gmin, and the ratios."""
-    output = kit.run_ngspice(folder, deck(cell, vdd, header, netlist), "encleak")
+    output = ngspice(folder, deck(cell, vdd, header, netlist), "encleak")
     names = [f"{name}{suffix}" for suffix in GMINS for name, _ in states()]
-    leakage = kit.parse_echoes(output, "leakage", names, Path(folder) / "encleak.out")
+    leakage = parse_echoes(output, "leakage", names, Path(folder) / "encleak.out")
     values = {f"encleak_{name}_pw": watts * 1e12 for name, watts in leakage.items()}
     for code in CODES:
         for suffix in GMINS:
             on = leakage[f"{code}_on{suffix}"]
             if on <= 0:
-                raise kit.BenchError(f"{cell.name}: leakage at {code} with the switches on is {on:g} W")
+                raise BenchError(f"{cell.name}: leakage at {code} with the switches on is {on:g} W")
             values[f"encleak_{code}_ratio{suffix}"] = leakage[f"{code}_gated{suffix}"] / on
     spreads = [abs(leakage[name] - leakage[f"{name}_fine"]) / abs(leakage[f"{name}_fine"])
                for name, _ in states() if leakage[f"{name}_fine"] != 0]
     if len(spreads) != len(states()):
-        raise kit.BenchError(f"{cell.name}: a leakage at gmin 1e-16 is exactly 0")
+        raise BenchError(f"{cell.name}: a leakage at gmin 1e-16 is exactly 0")
     values["encleak_gmin_spread"] = max(spreads)
     return values
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, ValueError) as error:
-        print(f"encleak bench: signoff's environment lacks {error}", file=sys.stderr)
+    if (run := environment("encleak")) is None:
         return 2
+    folder, vdd, header, netlist = run
     try:
         values = measure(cells.cell(CELL), folder / "encleak", vdd, header, netlist)
-    except kit.BenchError as error:
+    except BenchError as error:
         print(f"encleak bench: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

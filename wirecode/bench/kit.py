@@ -1,15 +1,13 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import logic, template
 from ..char import measure
-from ..char.corners import SPICEINIT
 from . import figures as figure_list
+from .run import BenchError, environment, ngspice, parse_echoes
 
 SLEW = 0.05              # ns, 20% to 80%
 LOAD = 0.002             # pF on every output
@@ -18,10 +16,6 @@ LEAD = 1.0               # ns before the first event
 BEFORE = 0.2             # ns of each event window before its input edge
 RAILS = {"power": ("VDD", "VPWR", "VPB"), "ground": ("VSS", "VGND", "VNB")}
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass
@@ -216,43 +210,6 @@ def leakage_deck(pairs, vdd, header, netlists, start):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, text, name="deck"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.out").write_text(output)
-    errors = [line for line in output.splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower()]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{folder}: ngspice failed: {' | '.join(errors[:3]) or result.returncode}")
-    return output
-
-
-def parse_echoes(output, word, names, source):
-    """{name: value} of the 'word name value' lines; a missing or garbled line fails."""
-    found = {}
-    for line in output.splitlines():
-        words = line.split()
-        if not words or words[0] != word:
-            continue
-        if len(words) != 3:
-            raise BenchError(f"{source}: garbled line '{line.strip()}'")
-        try:
-            found[words[1]] = float(words[2])
-        except ValueError:
-            raise BenchError(f"{source}: garbled line '{line.strip()}'") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{source}: no {word} printed for {', '.join(missing)}")
-    return found
-
-
 # MEASUREMENT
 def events(side, waves, vdd, leakage, load=LOAD):
     """Every labelled event of one side: supply and internal energy, input charge and, where the
@@ -364,14 +321,14 @@ def pair(cell, our_netlist, kit_netlist, our_lef, kit_lef):
 def measure_all(pairs, folder, vdd, header, netlists, load=LOAD):
     folder = Path(folder)
     sides = [side for pair in pairs for side in pair]
-    run_ngspice(folder, transient_deck(pairs, vdd, header, netlists, load), "transient")
+    ngspice(folder, transient_deck(pairs, vdd, header, netlists, load), "transient")
     nodes = [node for side in sides for index, _ in enumerate(figure_list.states(side.cell))
              for node in leakage_nodes(side, index)]
     try:
         last = measure.read_wrdata(folder / "nodes.txt", nodes)
     except measure.MeasureError as error:
         raise BenchError(str(error)) from None
-    output = run_ngspice(folder, leakage_deck(pairs, vdd, header, netlists, {node: last[node][-1] for node in nodes}),
+    output = ngspice(folder, leakage_deck(pairs, vdd, header, netlists, {node: last[node][-1] for node in nodes}),
                          "leakage")
     names = [f"{side.tag}_leak{index}" for side in sides for index, _ in enumerate(figure_list.states(side.cell))]
     leakages = parse_echoes(output, "leakage", names, folder / "leakage.out")
@@ -409,13 +366,9 @@ def _expected(cell, state):
 def main():
     """Run under signoff: SIGNOFF_DIR, _VDD, _HEADER and _NETLIST name the run; the kit's cells come
     extracted by 'signoff extract' into build/kit."""
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, ValueError) as error:
-        print(f"kit bench: signoff's environment lacks {error}", file=sys.stderr)
+    if (run := environment("kit")) is None:
         return 2
+    folder, vdd, header, netlist = run
     kit_dir = template.ROOT / os.environ.get("WC_KIT_DIR", "build/kit")
     try:
         kit_lef = template.pdk_root() / KIT_LEF
