@@ -102,3 +102,17 @@ def test_bad_scheme_or_clear_fails():
         booth.row(5, 3, "neg-first")
     with pytest.raises(ValueError, match="clear must be True or False"):
         booth.row(5, 3, "gated", clear="yes")
+
+
+def test_encoder_catalogue_functions_follow_table_4():
+    # wc_genc_1's functions, with Z from the pre-encoder, against the model for all eight codes;
+    # OT is released in 0X, where Table 4 does not care about it
+    encoder = cells.cell("wc_genc_1")
+    for code in range(8):
+        zero, neg, ot, cor = booth.encode(code)
+        levels = {"A": code >> 2 & 1, "B": code >> 1 & 1, "C": code & 1, "Z": zero, "ZN": 1 - zero}
+        assert logic.evaluate(logic.parse(encoder.functions["NEG"]), levels) == neg
+        assert logic.evaluate(logic.parse(encoder.functions["COR"]), levels) == cor
+        if not zero:
+            assert logic.evaluate(logic.parse(encoder.functions["OT"]), levels) == ot
+            assert logic.evaluate(logic.parse(encoder.functions["OTN"]), levels) == 1 - ot

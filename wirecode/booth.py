@@ -43,10 +43,15 @@ def row(code, multiplicand, scheme="gated", clear=False):
     return _baseline(a, b, c, x)
 
 
-def _gated(a, b, c, x):
+def encode(code):
+    """(zero, neg, ot, cor) of the pre-encoder and gated encoder for a triplet code (Table 4)."""
+    a, b, c = _triplet(code)
     zero = int(a == b == c)
-    neg, ot = a, b ^ c
-    cor = a & (1 - zero)
+    return zero, a, b ^ c, a & (1 - zero)
+
+
+def _gated(a, b, c, x):
+    zero, neg, ot, cor = encode(a << 2 | b << 1 | c)
 
     # The compact decoder has X tied low, so nx[0] (bit -1) is NEG
     nx = (neg,) + tuple(neg ^ bit for bit in x)

@@ -73,16 +73,19 @@ A new cell needs:
   without transistors also names its drawer in `wirecode/layout.py` and its LEF class)
 - the folder `cells/<cell>/` with the CDL, whose first line says in words what the cell does
   (`* wc_dlat_1: Q follows D while G = 1 and holds while G = 0`), and either `lclayout.json` or a
-  drawing script `<cell>.py`
+  drawing script `<cell>.py`, whose tables of coordinates and nets `wirecode.draw.from_tables` draws
+  (see `cells/wc_dlat_1/wc_dlat_1.py`)
+- a `[[cell]]` entry with `legal = "Z ^ ZN"` in `signoff/wirecode.toml` if the cell takes both senses
+  of a signal
 - the cell in `[library] cells` of `signoff/wirecode.toml`, and its `brief:cell:` row taken out of
   `signoff/pending`
 - a `kit=` counterpart in its catalogue entry if the kit has a like cell, which puts the pair in the
   kit bench and in the datasheet
 
-`make update` then builds the views and characterises the cells. It copies the views, the Liberty, the
-kit table `doc/kit.csv` and the datasheets over the committed ones, and draws each cell's picture. The
-kit table is taken from the last signoff run (`build/signoff/wirecode/spec/values.csv`), so signoff is
-run before the update. The developer commits the new and changed files together.
+`make update` then builds the layouts and copies them in, because `signoff extract` reads the
+committed ones, and characterises the cells. It runs signoff's spec check for the kit table
+`doc/kit.csv`, and copies the Liberty, the Verilog, the kit table and the datasheets over the committed
+ones and draws each cell's picture. The developer commits the new and changed files together.
 
 ## Characterisation
 
