@@ -47,7 +47,7 @@ def _meas(tmp_path, lines):
 
 
 def test_enable_delay_against_a_second_simulation(tmp_path, cases):
-    points = threestate.enable(_job(tmp_path, cases, "enable"))[(0, 0)]
+    points = threestate.enable(_job(tmp_path, cases, "enable"))["Y"][(0, 0)]
     vdd = 1.8
     ramp = sim.ramp(0.05)
     start = 3.0 + ramp
@@ -73,13 +73,13 @@ def test_enable_of_a_stage_on_charged_virtual_rails(tmp_path, cases):
     # hold its output would already be at the new level when Z falls.
     job = threestate.ThreeStateJob(GINV, CORNERS["tt"], "Y", "enable", tmp_path / "enable", cases / "ginv.spice",
                                    GINV.complements, **POINT)
-    points = threestate.enable(job)[(0, 0)]
+    points = threestate.enable(job)["Y"][(0, 0)]
     for edge in ("rise", "fall"):
         assert 0.005 < points[edge]["delay"] < 0.3
 
 
 def test_disable_delays_leave_each_rail(tmp_path, cases):
-    points = threestate.disable(_job(tmp_path, cases, "disable"))[(0, 0)]
+    points = threestate.disable(_job(tmp_path, cases, "disable"))["Y"][(0, 0)]
     # a released node under 100 kohm and 2 fF needs about 0.1 RC = 21 ps to move 10%
     for edge in ("rise", "fall"):
         assert 0.01 < points[edge]["delay"] < 0.2
@@ -155,3 +155,35 @@ def test_three_state_senses_follow_the_release_level(cell, control, complement, 
     assert (found["three_state_enable"]["sense"], found["three_state_disable"]["sense"]) == senses
     assert [name for name, _, _ in found["three_state_disable"]["tables"]] == \
         ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+
+def test_one_control_shares_its_runs(tmp_path):
+    from wirecode.char import run
+
+    (tmp_path / "wc_genc_1.spice").write_text("* stand-in\n")
+    _, others = run.jobs_for(cells.cell("wc_genc_1"), CORNERS["tt"], tmp_path, tmp_path)
+    jobs = sorted((job.output, job.kind, job.others) for job in others[1:])
+    assert jobs == [("OT", "capacitance", ()), ("OT", "disable", ("OTN",)), ("OT", "enable", ("OTN",)),
+                    ("OTN", "capacitance", ())]
+    enable = next(job for job in others[1:] if job.kind == "enable")
+    deck = threestate.deck(enable)
+    for line in ("cload ot 0 1f", "cload_otn otn 0 1f", "vhold hold 0", "vhold_otn hold_otn 0"):
+        assert line in deck
+
+
+def test_a_shared_run_measures_each_output(tmp_path, cases):
+    # the gated inverter twice, as Y and as W: one run gives both outputs the same delays
+    lines = (cases / "ginv.spice").read_text().replace(".subckt ginv A Z ZN Y VDD VSS", ".subckt ginv2 A Z ZN Y W VDD VSS")
+    lines = lines.replace(".ends", "XP2 W A VV VDD sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15\n"
+                                   "XN2 W A VS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends")
+    netlist = tmp_path / "ginv2.spice"
+    netlist.write_text(lines)
+    cell = cells.Cell("ginv2", "two gated inverters", (cells.Pin("A", "input"), cells.Pin("Z", "input"),
+                      cells.Pin("ZN", "input"), cells.Pin("Y", "output"), cells.Pin("W", "output")) + cells.RAILS,
+                      {"Y": "!A", "Y.three_state": "Z", "W": "!A", "W.three_state": "Z"}, complements={"ZN": "Z"})
+    job = threestate.ThreeStateJob(cell, CORNERS["tt"], "Y", "enable", tmp_path / "enable", netlist,
+                                   cell.complements, others=("W",), **POINT)
+    points = threestate.enable(job)
+    assert set(points) == {"Y", "W"}
+    for edge in ("rise", "fall"):
+        assert points["W"][(0, 0)][edge]["delay"] == pytest.approx(points["Y"][(0, 0)][edge]["delay"], rel=0.02)

@@ -32,16 +32,23 @@ def jobs_for(cell, corner, build_dir, extracted_dir):
                  for kind in ("enable_arc", "setup", "hold", "pulse", "inputs", "leakage")]
         return arcs, latch
     complements = cell.complements or {}
+    # outputs that one control releases at one level share their enable and disable runs
+    groups = {}
+    for output in cell.outputs:
+        if cell.functions.get(f"{output}.three_state"):
+            groups.setdefault(threestate.control(cell, output, complements), []).append(output)
     arcs, others = [], []
     for output in cell.outputs:
         released = cell.functions.get(f"{output}.three_state")
         controls = set()
         if released:
-            enable, _ = threestate.control(cell, output, complements)
+            enable, off = threestate.control(cell, output, complements)
             controls = {enable} | {c for c, source in complements.items() if source == enable}
+            shared = groups[(enable, off)]
+            kinds = ("enable", "disable", "capacitance") if output == shared[0] else ("capacitance",)
             others += [threestate.ThreeStateJob(cell, corner, output, kind, base / f"{output}_{kind}", netlist,
-                                                complements)
-                       for kind in ("enable", "disable", "capacitance")]
+                                                complements, others=tuple(shared[1:]) if kind != "capacitance" else ())
+                       for kind in kinds]
         for pin in cell.inputs:
             if pin in controls or pin in complements:
                 continue
@@ -135,6 +142,9 @@ def characterise(names, corner_names, build_dir, extracted_dir, workers=None):
         else:
             entry["leakage"] = list(zip(others[0].states, results[id(others[0])]))
             for job in others[1:]:
-                entry.setdefault("three_state", {}).setdefault(job.output, {})[job.kind] = results[id(job)]
+                outcome = results[id(job)]
+                measured = {job.output: outcome} if job.kind == "capacitance" else outcome
+                for output, found in measured.items():
+                    entry.setdefault("three_state", {}).setdefault(output, {})[job.kind] = found
         out.setdefault(corner_name, []).append(entry)
     return out

@@ -30,6 +30,16 @@ class ThreeStateJob:
     complements: dict = field(default_factory=dict)   # pin driven as the inverse of another
     slews: tuple = sim.SLEWS
     loads: tuple = sim.LOADS
+    others: tuple = ()            # more outputs that the same control releases, measured in the same runs
+
+    @property
+    def outputs(self):
+        return [self.output, *self.others]
+
+
+def _suffix(job, output):
+    """Names of an output's own sources: none for the job's output, so a one-output deck stays as it was."""
+    return "" if output == job.output else f"_{output.lower()}"
 
 
 def control(cell, output, complements):
@@ -73,16 +83,17 @@ def deck(job):
              f".include {job.netlist}", sim._instance(cell), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)")
-    out = job.output.lower()
-    if job.kind == "capacitance":
-        lines.append(f"vforce {out} 0 pwl(0 0 1n 0)")
-    else:
-        lines.append(f"cload {out} 0 1f")
-    if job.kind == "disable":
-        lines += [f"rpull {out} pull {R_PULL:g}", "vpull pull 0 pwl(0 0 1n 0)"]
-    if job.kind == "enable":
-        lines += [f"bhold {out} 0 i=v(hold)*{G_HOLD / corner.vdd:g}*(v({out})-v(holdlevel))",
-                  "vhold hold 0 pwl(0 0 1n 0)", "vholdlevel holdlevel 0 pwl(0 0 1n 0)"]
+    for output in job.outputs:
+        out, own = output.lower(), _suffix(job, output)
+        if job.kind == "capacitance":
+            lines.append(f"vforce {out} 0 pwl(0 0 1n 0)")
+        else:
+            lines.append(f"cload{own} {out} 0 1f")
+        if job.kind == "disable":
+            lines += [f"rpull{own} {out} pull{own} {R_PULL:g}", f"vpull{own} pull{own} 0 pwl(0 0 1n 0)"]
+        if job.kind == "enable":
+            lines += [f"bhold{own} {out} 0 i=v(hold{own})*{G_HOLD / corner.vdd:g}*(v({out})-v(holdlevel{own}))",
+                      f"vhold{own} hold{own} 0 pwl(0 0 1n 0)", f"vholdlevel{own} holdlevel{own} 0 pwl(0 0 1n 0)"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -109,11 +120,14 @@ class Bench:
             if len(points) == 1:
                 points = points + [(stop + 1, points[0][1])]
             alters.append(f"alter @v{pin.lower()}[pwl] = {pwl([(t, level * self.vdd) for t, level in points])}")
-        for name in ("pull", "force", "hold", "holdlevel"):
-            if name in waves:
-                alters.append(f"alter @v{name}[pwl] = {pwl([(t, level * self.vdd) for t, level in waves[name]])}")
-        if load is not None:
-            alters.append(f"alter cload = {load * 1e-12:.6e}")
+        for output in self.job.outputs:
+            own = _suffix(self.job, output)
+            for name in ("pull", "force", "hold", "holdlevel"):
+                if name + own in waves:
+                    points = [(t, level * self.vdd) for t, level in waves[name + own]]
+                    alters.append(f"alter @v{name}{own}[pwl] = {pwl(points)}")
+            if load is not None:
+                alters.append(f"alter cload{own} = {load * 1e-12:.6e}")
         vectors = vectors or [f"v({self.enable.lower()})", f"v({self.job.output.lower()})"]
         return self.session.waves(f"run_{self.count}", stop, step, vectors, alters)
 
@@ -130,94 +144,110 @@ def _hold(points, level):
     return points + [(1e3, level)]
 
 
+def _levels(job, state):
+    """Level of every output of the job in a state of the data inputs."""
+    return {output: logic.evaluate(logic.parse(job.cell.functions[output]), state) for output in job.outputs}
+
+
 def enable(job):
-    """Enable pin to output, the output starting at the other rail: both edges at every point.
+    """Enable pin to each output, the output starting at the other rail: both edges at every point.
 
     A gated stage can still drive its released output from the charge left on its virtual rails,
-    so the output is held at the other rail just before the enabling edge, as signoff does."""
+    so every output is held at its other rail just before the enabling edge, as signoff does."""
     bench = Bench(job)
     on = 1 - bench.off
     try:
-        points = {}
+        points = {output: {} for output in job.outputs}
         for (i, slew), (j, load) in itertools.product(enumerate(job.slews), enumerate(job.loads)):
             ramp, width = sim.ramp(slew), sim.settle(load)
-            events = {}
+            events = {output: {} for output in job.outputs}
             for target in (1, 0):
                 old, new = bench.states[1 - target], bench.states[target]
+                targets = _levels(job, new)
                 release = 1.0
                 change = 1.5
                 start = 3.0 + ramp
                 stop = start + width
                 waves = {bench.enable: _hold([(0, on)] + _edge(release, 0.02, on == 0)
                                              + _edge(start, slew, on == 1), on)}
-                waves["hold"] = [(0, 0), (2.0, 0), (2.01, 1), (start - ramp / 2 - 0.03, 1),
-                                 (start - ramp / 2 - 0.02, 0), (stop + 1, 0)]
-                waves["holdlevel"] = [(0, 1 - target), (stop + 1, 1 - target)]
+                for output in job.outputs:
+                    own = _suffix(job, output)
+                    waves["hold" + own] = [(0, 0), (2.0, 0), (2.01, 1), (start - ramp / 2 - 0.03, 1),
+                                           (start - ramp / 2 - 0.02, 0), (stop + 1, 0)]
+                    waves["holdlevel" + own] = [(0, 1 - targets[output]), (stop + 1, 1 - targets[output])]
                 for pin in old:
                     if old[pin] == new[pin]:
                         waves[pin] = [(0, old[pin])]
                     else:
                         waves[pin] = _hold([(0, old[pin])] + _edge(change, 0.02, new[pin] == 1), new[pin])
                 controls = [bench.enable] + [c for c, s in job.complements.items() if s == bench.enable]
-                vectors = [f"v({bench.enable.lower()})", f"v({job.output.lower()})"] + \
+                vectors = [f"v({bench.enable.lower()})"] + [f"v({output.lower()})" for output in job.outputs] + \
                     [f"i(v{pin.lower()})" for pin in controls]
                 wave = bench.run(waves, stop, max(min(ramp / 20, 0.004), 0.0005), load, vectors)
-                out = wave[f"v({job.output.lower()})"]
                 control_wave = wave[f"v({bench.enable.lower()})"]
-                edge = "rise" if target else "fall"
+
                 # charge into the control pins over the release edge and over the enabling edge
                 charges = {}
                 for pin in controls:
                     current = wave[f"i(v{pin.lower()})"]
                     charges[pin] = [abs(measure.integral(wave["time"] * 1e-9, current, a * 1e-9, b * 1e-9))
                                     for a, b in ((0.5, change), (start - ramp, stop))]
-                try:
-                    delay = measure.event_delay(wave["time"], control_wave, out, bench.vdd,
-                                                "rise" if on else "fall", edge, start - ramp)
-                    slope = measure.transition(wave["time"], out, bench.vdd, edge, after=start - ramp,
-                                               lower_pct=sim.LOWER, upper_pct=sim.UPPER)
-                except measure.MeasureError as error:
-                    raise ThreeStateError(f"{job.folder} point {i} {j}: {error}") from None
-                events[edge] = {"delay": delay, "transition": slope, "charges": charges,
-                                "release_rising": on == 0}
-            points[(i, j)] = events
+                for output in job.outputs:
+                    out = wave[f"v({output.lower()})"]
+                    edge = "rise" if targets[output] else "fall"
+                    try:
+                        delay = measure.event_delay(wave["time"], control_wave, out, bench.vdd,
+                                                    "rise" if on else "fall", edge, start - ramp)
+                        slope = measure.transition(wave["time"], out, bench.vdd, edge, after=start - ramp,
+                                                   lower_pct=sim.LOWER, upper_pct=sim.UPPER)
+                    except measure.MeasureError as error:
+                        raise ThreeStateError(f"{job.folder} point {i} {j} {output}: {error}") from None
+                    events[output][edge] = {"delay": delay, "transition": slope, "charges": charges,
+                                            "release_rising": on == 0}
+            for output in job.outputs:
+                points[output][(i, j)] = events[output]
         return points
     finally:
         bench.close()
 
 
 def disable(job):
-    """Enable pin to the released output moving RELEASED % of the swing toward the other rail,
+    """Enable pin to each released output moving RELEASED % of the swing toward the other rail,
     pulled there by R_PULL once the control edge is half done."""
     bench = Bench(job)
     on = 1 - bench.off
     try:
-        points = {}
+        points = {output: {} for output in job.outputs}
         for (i, slew), (j, load) in itertools.product(enumerate(job.slews), enumerate(job.loads)):
             ramp = sim.ramp(slew)
             width = SETTLE + 3 * R_PULL * load * 1e-12 * 1e9
-            events = {}
+            events = {output: {} for output in job.outputs}
             for level in (1, 0):
                 start = 1.5 + ramp
                 stop = start + width
+                levels = _levels(job, bench.states[level])
                 waves = {bench.enable: _hold([(0, on)] + _edge(start, slew, on == 0), bench.off)}
                 for pin, value in bench.states[level].items():
                     waves[pin] = [(0, value)]
-                waves["pull"] = [(0, level), (start, level), (start + 1e-3, 1 - level), (stop + 1, 1 - level)]
-                wave = bench.run(waves, stop, max(min(ramp / 20, 0.004), 0.0005), load)
-                out = wave[f"v({job.output.lower()})"]
+                for output, driven in levels.items():
+                    waves["pull" + _suffix(job, output)] = [(0, driven), (start, driven), (start + 1e-3, 1 - driven),
+                                                            (stop + 1, 1 - driven)]
+                vectors = [f"v({bench.enable.lower()})"] + [f"v({output.lower()})" for output in job.outputs]
+                wave = bench.run(waves, stop, max(min(ramp / 20, 0.004), 0.0005), load, vectors)
                 control_wave = wave[f"v({bench.enable.lower()})"]
-                threshold = bench.vdd * (1 - RELEASED / 100) if level else bench.vdd * RELEASED / 100
-                # leaving 1 is the 1-to-Z arc, which Liberty keeps in cell_fall
-                edge = "fall" if level else "rise"
-                try:
-                    delay = measure.event_delay(wave["time"], control_wave, out, bench.vdd,
-                                                "fall" if on else "rise", edge, start - ramp,
-                                                target_pct=100 * threshold / bench.vdd)
-                except measure.MeasureError as error:
-                    raise ThreeStateError(f"{job.folder} point {i} {j}: {error}") from None
-                events[edge] = {"delay": delay}
-            points[(i, j)] = events
+                for output, driven in levels.items():
+                    threshold = bench.vdd * (1 - RELEASED / 100) if driven else bench.vdd * RELEASED / 100
+                    # leaving 1 is the 1-to-Z arc, which Liberty keeps in cell_fall
+                    edge = "fall" if driven else "rise"
+                    try:
+                        delay = measure.event_delay(wave["time"], control_wave, wave[f"v({output.lower()})"], bench.vdd,
+                                                    "fall" if on else "rise", edge, start - ramp,
+                                                    target_pct=100 * threshold / bench.vdd)
+                    except measure.MeasureError as error:
+                        raise ThreeStateError(f"{job.folder} point {i} {j} {output}: {error}") from None
+                    events[output][edge] = {"delay": delay}
+            for output in job.outputs:
+                points[output][(i, j)] = events[output]
         return points
     finally:
         bench.close()

@@ -92,7 +92,9 @@ ones and draws each cell's picture. The developer commits the new and changed fi
 `wirecode char` simulates the netlist that `signoff extract` writes, with the kit's combined models,
 at the three corners of the specification: tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V,
 -40 C). Each table of each cell at each corner is one ngspice session on one thread, and a pool as
-wide as the cores runs the sessions. The inputs are straight ramps.
+wide as the cores runs the sessions. The inputs are straight ramps. One session measures every output
+that the same pin and side state switch, or that one control releases, with the same load on each
+output, as signoff loads them. A run's energy leaves out the C V^2 of every output that rises in it.
 
 | quantity | how |
 |---|---|
