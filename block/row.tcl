@@ -78,10 +78,14 @@ set row_height 3.33
 set rows 4
 set utilisation 0.5
 set cell_sites 0
+set widest 0
 foreach inst [[ord::get_db_block] getInsts] {
-    set cell_sites [expr {$cell_sites + double([[$inst getMaster] getWidth]) / [[ord::get_db_block] getDbUnitsPerMicron] / $site_width}]
+    set width [expr {double([[$inst getMaster] getWidth]) / [[ord::get_db_block] getDbUnitsPerMicron] / $site_width}]
+    set cell_sites [expr {$cell_sites + $width}]
+    set widest [expr {max($widest, $width)}]
 }
-set sites [expr {max(24, int(ceil($cell_sites / $rows / $utilisation)))}]
+# the widest cell must fit between the end taps and a tap in the middle of its row
+set sites [expr {max(24, int(ceil($widest)) + 12, int(ceil($cell_sites / $rows / $utilisation)))}]
 set margin_x [expr {4 * $site_width}]
 set margin_y $row_height
 set core_x [expr {$sites * $site_width}]
@@ -106,7 +110,7 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 1.0 -min_distance
 # TAPS
 # The tap doubles as the end cap. Tapcell keeps its own taps a full distance
 # away from the row ends, so rows this short would otherwise get none.
-tapcell -tapcell_master wc_tap_1 -endcap_master wc_tap_1 -distance 7 \
+tapcell -tapcell_master wc_tap_1 -endcap_master wc_tap_1 -distance 14 \
     -tap_prefix TAP_ -endcap_prefix TAP_
 
 # POWER

@@ -4,7 +4,7 @@ Design review
 We keep one row here for each of the fourteen findings of "Design review of the wirecode plan"
 (R1 to R14), for each of the four cases from the second review of the plan (S1 to S4, issue 6
 of the tracker), and for each finding of the later rounds (C1 to C5, E1, E2, V1 to V3) once the
-part it concerns is built (C4 so far). S1 to S4 were checked by reading the plan, since none of the parts they concern
+part it concerns is built (C3, C4, E2 and V2 so far). S1 to S4 were checked by reading the plan, since none of the parts they concern
 exists yet, and each holds for the plan as written. None of their fixes is built yet, and the rule
 each one sets is written into the description of the part in ``wirecode/cells.py``. Plan steps are the numbered steps of "wirecode architecture", section "Order of work".
 
@@ -58,8 +58,8 @@ so and names the plan step that will build it, and the same item stands as a row
      - RN = 0, G = 1, bus triplet 101, X = 5. The triplet latches clear to 000, but ``wc_pre_1``
        reads the bus, so Z = 0 and the gated encoder takes 000 as 2X. The gated row gives 10 where
        the baseline gives 0. Power-up can leave Z = 0 the same way.
-     - RN becomes a pin of ``wc_pre_1`` and forces Z = 1 (Liberty preset ``EQ | !RN``). The golden
-       model treats clear as 0X for both rows.
+     - RN becomes a pin of ``wc_pre_1`` and forces Z = 1 (the RN = 0 rows of its Liberty
+       statetable). The golden model treats clear as 0X for both rows.
      - not built yet: plan step 6 (``golden`` clear vectors in both phases, and starts with Z at
        each level).
    * - R5
@@ -209,3 +209,39 @@ so and names the plan step that will build it, and the same item stands as a row
        ``signoff/wirecode.toml``) at tt, ss and ff, and the ``encoder_swap`` fault
        (``tests/faults/encoder_swap.patch``), which signoff's ``faults`` check sees fail that
        ``logic`` item.
+   * - C3
+     - medium
+     - ``wc_pre_1`` as a Liberty latch with enable G, data_in EQ and preset ``EQ | !RN``. OpenSTA
+       reads it with no warning but takes A, B and C as set and clear pins, drops the falling
+       bus-to-Z arc and turns setup and hold into recovery and removal, so a bus 0.3 ns late
+       against G rising makes Z fall late on no timed path.
+     - A statetable over A, B, C, G and RN, with combinational arcs from the bus and RN, a
+       rising_edge arc from G to Z and ZN, and setup_falling, hold_falling and setup_rising of A,
+       B and C against G. setup_rising is the least time the bus must settle before G rises, by
+       10% push-out of the outputs that switch and half-swing stillness of those that stand. The
+       datasheet names the bus paths that STA does not time.
+     - ``tests/test_pre_sta.py`` (OpenSTA 3.1 on the committed typical Liberty reports a bus 50 ps
+       past the limit against G rising as VIOLATED and 50 ps before it as MET);
+       ``tests/test_pre_open_setup.py`` (setup_rising against a second ngspice deck, within 5 ps);
+       signoff ``liberty`` and ``arcs`` on ``wc_pre_1`` at tt, ss and ff, which simulate the arcs,
+       setup_falling and hold_falling but not setup_rising.
+   * - E2
+     - medium
+     - A row parked in 0X keeps its operand latches open on G, so its latch clocks, operand nets,
+       NEG and XOR inputs toggle in a multiply whose product is 0.
+     - ``wc_pre_1`` gives GE = G & !EQ & RN, and GE is the enable of all eleven operand latches of
+       the gated row in place of the two-inverter G driver.
+     - signoff ``logic`` on ``wc_pre_1`` (GE's function) and pytest of the row generator
+       (``tests/test_row.py``: every latch on ``g_ge``); the routed block. The energy it saves is
+       judged by the ``energy`` bench, not built yet (plan step 8).
+   * - V2
+     - medium-high
+     - With GE = G & ZN, a row leaving 0X drops Z first and evaluates its stale operands before the
+       latches open, so all nine PP rise and fall once more (58 fJ at 2 fF per PP in the case
+       found).
+     - GE is taken from EQ, not from ZN, so that the latches open as Z falls. The datasheet of
+       ``wc_pre_1`` gives GE's fall delay after G with the row's eleven latch enables, which the
+       operand bus must hold past G falling.
+     - signoff ``logic`` and ``arcs`` on ``wc_pre_1`` (GE from A, B, C, G and RN). The run that
+       shows the row waking on new operands is the ``wake`` bench's stale-opposite case, not built
+       yet (plan step 5).

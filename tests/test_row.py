@@ -14,9 +14,12 @@ def _row(*instances):
 
 def test_written_netlist(tmp_path):
     verilog, cdl = row.write(tmp_path)
-    assert "wc_inv_1 g_ginv1 (.A(g_gb), .Y(g_gl));" in verilog.read_text()
+    assert "wc_inv_1 g_ginv1 (.A(g_gb), .Y(g_g));" in verilog.read_text()
     assert "Xg_ginv0 G g_gb VDD VSS wc_inv_1" in cdl.read_text()
-    assert "wc_dlat_1 g_xlat7 (.D(X7), .G(g_gl), .Q(XQ7));" in verilog.read_text()
+    assert "wc_dlat_1 g_xlat7 (.D(X7), .G(g_ge), .Q(XQ7));" in verilog.read_text()
+    assert "wc_pre_1 g_pre (.A(Y2), .B(Y1), .C(Y0), .G(g_g), .RN(RN), .Z(g_z), .ZN(g_zn), .GE(g_ge));" \
+        in verilog.read_text()
+    assert "wc_genc_1 g_enc (.A(YQ2), .B(YQ1), .C(YQ0), .Z(g_z), .ZN(g_zn)," in verilog.read_text()
 
 
 def test_every_row_cell_is_used():

@@ -26,8 +26,9 @@ class Cell:
     sites: int = 0               # width of a drawn cell in sites
     drawer: str = None           # function of wirecode/layout.py that draws a physical cell
     lef_class: str = "CORE"      # CORE, CORE WELLTAP, CORE SPACER
-    latch: dict = None           # Liberty latch group (enable, data_in, clear or preset), and the
-                                 # storage net whose level, or inverse (!), Q shows
+    latch: dict = None           # enable, data_in, preset and clear over the inputs; the storage net
+                                 # whose level, or inverse (!), IQ is; open_setup where the data must
+                                 # settle before the enable opens; constraint_points 2 for 2x2 tables
     complements: dict = None     # input driven as the inverse of another (legal = "Z ^ ZN")
     rules: tuple = ()            # design rules the cell must keep once it is built
     kit: Kit = None
@@ -69,10 +70,11 @@ CELLS = [
          {"Q": "IQ"}, latch={"enable": "G", "data_in": "D", "storage": "!M"}, source="drawn", built=True,
          kit=Kit("sky130_fd_sc_hd__dlxtp_1", {"D": "D", "G": "GATE", "Q": "Q"}, "dlat")),
     Cell("wc_dlatr_1", "latch bit with clear", _pins("D G RN", "Q"),
-         {"Q": "latch(enable=G, data=D, clear=!RN)"}),
+         {"Q": "IQ"}, latch={"enable": "G", "data_in": "D", "clear": "!RN"}),
     Cell("wc_pre_1", "pre-encoder", _pins("A B C G RN", "Z ZN GE"),
-         {"Z": "latch(enable=G, data=(A&B&C)|(!A&!B&!C), preset=((A&B&C)|(!A&!B&!C))|!RN)",
-          "ZN": "!Z", "GE": "G&!((A&B&C)|(!A&!B&!C))&RN"}, source="drawn",
+         {"Z": "IQ", "ZN": "!IQ", "GE": "G&!((A&B&C)|(!A&!B&!C))&RN"},
+         latch={"enable": "G", "data_in": "(A&B&C)|(!A&!B&!C)", "preset": "(A&B&C)|(!A&!B&!C)|!RN",
+                "storage": "!ZI", "open_setup": True, "constraint_points": 2}, source="drawn", sites=26, built=True,
          rules=("The least G-high time in the datasheet runs from G rising at the row's pin to the last "
                 "valid PP, at a stated PP load, from both Z levels, so it includes G to Z (S1).",
                 "GE is taken from EQ, not from ZN, so that a waking row opens its latches as Z falls (V2).")),

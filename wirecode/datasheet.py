@@ -20,7 +20,8 @@ PICTURE_HEIGHT = 1100     # keeps the one-site fill from becoming a strip three 
 UNITS = ("1ns", "1V", "1nW", ["1", "pf"])   # so pF, pJ and nW become fF, fJ and pW by a factor of 1000
 SITE_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight",
               9: "nine"}
-CONSTRAINTS = {"setup_falling": "{pin} setup to {related} falling", "hold_falling": "{pin} hold after {related} falling"}
+CONSTRAINTS = {"setup_falling": "{pin} setup to {related} falling", "hold_falling": "{pin} hold after {related} falling",
+               "setup_rising": "{pin} setup to {related} rising"}
 THREE_STATE = {"three_state_enable": "enable", "three_state_disable": "disable"}
 PULSES = {"rise_constraint": "least {related} high pulse", "fall_constraint": "least {related} low pulse"}
 
@@ -59,6 +60,36 @@ NOTES = {
                   "the stages sit 0.23 um in from the rails to clear this poly.",
                   "COR is written A & !Z in Liberty and Verilog. With the legal pair Z ^ ZN it is the A & ZN of the "
                   "plan, and the cell makes it as a NOR2 of AN and Z."],
+    "wc_pre_1": ["lclayout 0.0.18 (placer meta, router dijkstra, 100 iterations, hash seed 0) had not finished "
+                 "placing the 40 transistors after 40 CPU minutes, when we stopped it, so cells/wc_pre_1/wc_pre_1.py "
+                 "draws the cell.",
+                 "The cell takes 26 sites, in five diffusion strips with four breaks, and a fifth break in column 11 "
+                 "carries the met1 strap that joins the n and p sides of EQN. The GE inverter (0.84 um and 1.00 um) "
+                 "stands alone, because its wide devices leave room for a poly contact only in a band 0.1 um high. "
+                 "A first drawing at 25 sites passed DRC and LVS, but OpenROAD's router found no access point on "
+                 "its G pin, so we use this one, whose met1 keeps 0.14 um from every pin's landing.",
+                 "A, B, AN, BN, EQN, RN, S, Z and GEN cross the cell on met1, which the LEF covers with OBS where "
+                 "it is no pin. Every pin is reached on li1 at its labelled track crossing.",
+                 "Liberty describes Z with a statetable over A, B, C, G and RN, with Z = IQ, ZN = !IQ and GE as a "
+                 "plain function. A latch group with enable G, data_in EQ and preset EQ | !RN would make A, B and "
+                 "C asynchronous pins in OpenSTA, which then drops the falling bus-to-Z arc and leaves a late bus "
+                 "untimed (C3). With the statetable, A, B, C and RN have combinational arcs to Z, ZN and GE, G "
+                 "has a rising_edge arc to Z and ZN and a combinational arc to GE, and the bus has three checks "
+                 "against G.",
+                 "setup_falling and hold_falling of A, B and C against G are the latch's own, the least times "
+                 "for which Z keeps the value that the bus and G give in that order. setup_rising is the time "
+                 "the bus must settle before G rises, so that EQ has settled when the row wakes. It is the least "
+                 "time at which no output that must stand moves by half its swing (GE stays low when the bus "
+                 "enters 0X) and no output that switches after G is more than 10% later than with the bus long "
+                 "settled. OpenSTA reports a bus that arrives later than that against G rising as a violation "
+                 "(tests/test_pre_sta.py). signoff simulates the first two, and leaves setup_rising out, since "
+                 "by the function the order of the bus and G rising decides nothing.",
+                 "Bus paths that STA does not time: RN has no recovery or removal check against G, and while "
+                 "G = 0 a bus that passes through 000 or 111 on its way sets Z, which parks the row until G "
+                 "rises. Neither changes a product, since Z is evaluated again as G rises.",
+                 "The constraint tables have two points on each axis (0.02 and 0.5 ns), and the delay tables "
+                 "come from the side states that were slowest when every state was run at the two ends of the "
+                 "table."],
     "wc_dlat_1": ["lclayout could not route the latch. On the 0.24 um grid, hash seed 2 converged and then stopped "
                   "on an assertion in lclayout's router, and seeds 0, 1, 3 and 4 had not converged after about "
                   "200 iterations when we stopped them. On a 0.12 um grid, seed 0 stopped on the same assertion. "
@@ -152,14 +183,15 @@ def _arcs(library, cell, path, name):
                 continue
             if related not in energy:
                 raise DatasheetError(f"{where} has no internal_power")
-            rise_power = liberty_reader.entry(energy[related], "rise_power", SPECIFY_POINT, where)
-            fall_power = liberty_reader.entry(energy[related], "fall_power", SPECIFY_POINT, where)
-            points.add(_point(library, timing, "cell_rise", path))
-            points.add(_point(library, energy[related], "rise_power", path))
-            arcs.append({"name": f"{related} to {output}",
-                         "rise": liberty_reader.entry(timing, "cell_rise", SPECIFY_POINT, where),
-                         "fall": liberty_reader.entry(timing, "cell_fall", SPECIFY_POINT, where),
-                         "energy": (rise_power + fall_power) / 2 * 1e3})
+            # an edge the arc never makes, such as Z rising after G, has no table
+            made = [edge for edge in ("rise", "fall") if timing.get_groups(f"cell_{edge}")]
+            powers = [liberty_reader.entry(energy[related], f"{edge}_power", SPECIFY_POINT, where) for edge in made]
+            points.add(_point(library, timing, f"cell_{made[0]}", path))
+            points.add(_point(library, energy[related], f"{made[0]}_power", path))
+            arcs.append({"name": f"{related} to {output}" + ("" if len(made) == 2 else f" ({made[0]} only)"),
+                         "rise": liberty_reader.entry(timing, "cell_rise", SPECIFY_POINT, where) if "rise" in made else None,
+                         "fall": liberty_reader.entry(timing, "cell_fall", SPECIFY_POINT, where) if "fall" in made else None,
+                         "energy": sum(powers) / len(powers) * 1e3})
     if len(points) > 1:
         raise DatasheetError(f"{path}: the tables of {name} have different indices")
     return arcs, points.pop() if points else None
@@ -205,6 +237,43 @@ def _constraints(library, cell, path, name):
             else:
                 raise DatasheetError(f"{where}: the datasheet has no column for {kind}")
     return columns, slews
+
+
+# ENABLE OF THE OPERAND LATCHES
+GE_FANOUT = 11            # wc_dlat_1 enables on GE in the row: eight for X and three for the triplet
+GE_SLEW = 0.1             # ns on G
+
+
+def _interpolated(library, timing, table, slew, load, where):
+    """A delay table read at (slew, load), linearly between its index points."""
+    axes = [liberty_reader.index(library, str(timing.get_group(table).args[0]), (k, k)) for k in range(7)]
+    slews, loads = [axis[0] for axis in axes], [axis[1] for axis in axes]
+
+    def bracket(values, value):
+        k = max(0, min(len(values) - 2, sum(v <= value for v in values) - 1))
+        return k, (value - values[k]) / (values[k + 1] - values[k])
+
+    (i, a), (j, b) = bracket(slews, slew), bracket(loads, load)
+    entry = [[liberty_reader.entry(timing, table, (i + di, j + dj), where) for dj in (0, 1)] for di in (0, 1)]
+    return ((1 - a) * ((1 - b) * entry[0][0] + b * entry[0][1]) + a * ((1 - b) * entry[1][0] + b * entry[1][1]))
+
+
+def ge_fall(path):
+    """(load in pF, G to GE fall in ns) with the row's latch enables on GE, from one Liberty file."""
+    library = _library(path)
+    latch = liberty_reader.cell(path, "wc_dlat_1")
+    enable = [pin for pin in latch.get_groups("pin") if str(pin.args[0]) == "G"]
+    if not enable or enable[0]["capacitance"] is None:
+        raise DatasheetError(f"{path}: wc_dlat_1 has no capacitance on G")
+    load = GE_FANOUT * float(enable[0]["capacitance"])
+    for pin in liberty_reader.cell(path, "wc_pre_1").get_groups("pin"):
+        if str(pin.args[0]) != "GE":
+            continue
+        for timing in pin.get_groups("timing"):
+            if str(timing["related_pin"]).strip('"') == "G":
+                where = f"{path}: wc_pre_1 G to GE"
+                return load, _interpolated(library, timing, "cell_fall", GE_SLEW, load, where)
+    raise DatasheetError(f"{path}: wc_pre_1 has no arc from G to GE")
 
 
 def _corner(corner, path, name):
@@ -336,7 +405,9 @@ def render(name, liberty_paths=None, kit_table=None):
                        point=corners[0]["point"] if corners else None, index=SPECIFY_POINT,
                        constraint_index=CONSTRAINT_POINT,
                        constraint_slews=_slews(corners[0]["slews"]) if corners else "",
-                       notes=NOTES.get(name, []), kit=kit)
+                       notes=NOTES.get(name, []), kit=kit,
+                       ge=[(corner, *ge_fall(path)) for corner, path in _liberty_paths(liberty_paths).items()]
+                       if name == "wc_pre_1" else None, ge_fanout=GE_FANOUT, ge_slew=GE_SLEW)
 
 
 def picture(name, gds_path, png_path):

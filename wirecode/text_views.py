@@ -15,9 +15,14 @@ def specify_entries(liberty_path, name):
             kind = str(timing["timing_type"] or "combinational")
             where = f"{liberty_path}: {name} {related} to {pin.args[0]}"
             if kind in ("combinational", "rising_edge", "three_state_enable", "three_state_disable"):
-                values = (liberty_reader.entry(timing, "cell_rise", SPECIFY_POINT, where),
-                          liberty_reader.entry(timing, "cell_fall", SPECIFY_POINT, where))
-            elif kind in ("setup_falling", "hold_falling"):
+                # an edge that the arc never makes takes the other edge's figure
+                edges = [bool(timing.get_groups(name)) for name in ("cell_rise", "cell_fall")]
+                if not any(edges):
+                    raise ViewError(f"{where}: neither cell_rise nor cell_fall")
+                values = tuple(liberty_reader.entry(timing, name if made else other, SPECIFY_POINT, where)
+                               for name, other, made in (("cell_rise", "cell_fall", edges[0]),
+                                                         ("cell_fall", "cell_rise", edges[1])))
+            elif kind in ("setup_falling", "hold_falling", "setup_rising"):
                 values = (max(liberty_reader.entry(timing, "rise_constraint", CONSTRAINT_POINT, where),
                               liberty_reader.entry(timing, "fall_constraint", CONSTRAINT_POINT, where)),)
             elif kind == "min_pulse_width":
@@ -46,12 +51,19 @@ def _specify(entries, cell):
                          f"{off[1]:.4f}, {fall:.4f});")
         elif kind == "rising_edge":
             data = cell.latch["data_in"]
-            lines.append(f"        (posedge {related} => ({pin} +: {data})) = ({values[0]:.4f}, {values[1]:.4f});")
+            if data in cell.inputs:
+                polarity = "+" if cell.functions[pin] == "IQ" else "-"
+                lines.append(f"        (posedge {related} => ({pin} {polarity}: {data})) = ({values[0]:.4f}, {values[1]:.4f});")
+            else:
+                lines.append(f"        ({related} => {pin}) = ({values[0]:.4f}, {values[1]:.4f});")
         elif kind == "min_pulse_width":
             lines.append(f"        $width(posedge {related}, {values[0]:.4f});")
     for pin in setup:
         enable = cell.latch["enable"]
         lines.append(f"        $setuphold(negedge {enable}, {pin}, {setup[pin]:.4f}, {hold.get(pin, 0.0):.4f});")
+    for kind, related, pin, values in entries:
+        if kind == "setup_rising":
+            lines.append(f"        $setup({pin}, posedge {related}, {values[0]:.4f});")
     return lines
 
 
@@ -67,8 +79,16 @@ def verilog(name, liberty_path=TYPICAL_LIBERTY):
     body = ",\n".join(declarations)
     lines += power + ([body] if body else []) + [");"]
     if cell.latch:
-        enable, data = cell.latch["enable"], cell.latch["data_in"]
-        lines += ["    reg IQ;", "", "    always @(*)", f"        if ({enable})", f"            IQ = {data};", ""]
+        lines += ["    reg IQ;", "", "    always @(*)"]
+        branch = "if"
+        for key, level in (("preset", "1'b1"), ("clear", "1'b0"), ("enable", None)):
+            if key not in cell.latch:
+                continue
+            condition = logic.verilog(logic.parse(cell.latch[key]))
+            value = level or logic.verilog(logic.parse(cell.latch["data_in"]))
+            lines += [f"        {branch} ({condition})", f"            IQ = {value};"]
+            branch = "else if"
+        lines.append("")
     for output in cell.outputs:
         function = cell.functions.get(output)
         try:

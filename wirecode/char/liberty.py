@@ -3,7 +3,7 @@ from pathlib import Path
 import jinja2
 
 from .. import logic
-from . import measure, sequential, sim, threestate
+from . import machine as machines, measure, sequential, sim, threestate
 from .errors import CharFailure
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -89,14 +89,8 @@ def cell_view(entry, corner, area):
         i, j = sim.CAPACITANCE_POINT
         for event in points[(i, j)].values():
             charge.setdefault(arc.pin, {}).setdefault(event["input_edge"], []).append(event["input_charge"])
-    latch = entry.get("latch")
-    if latch:
-        g_charge = {"rise": [], "fall": []}
-        for event in latch["enable_arc"][sim.CAPACITANCE_POINT].values():
-            g_charge["rise"].append(event["input_charge"])
-        inputs = latch["inputs"]
-        g_charge["fall"] = [inputs["G"][sim.CAPACITANCE_POINT[0]]["first"]["charge"]]
-        charge["G"] = g_charge
+    if entry.get("latch"):
+        return latch_view(entry, corner, area, average_leakage)
 
     for output, runs in entry.get("three_state", {}).items():
         i, j = sim.CAPACITANCE_POINT if len(runs["enable"]) > 1 else (0, 0)
@@ -114,32 +108,6 @@ def cell_view(entry, corner, area):
             raise TableError(f"{cell.name}: no run switches input {pin} both ways")
         view = {"name": pin, "direction": "input", "attributes": _capacitances(charge[pin], corner.vdd),
                 "timings": [], "powers": []}
-        if latch and pin == cell.latch["enable"]:
-            view["attributes"].insert(0, ("clock", "true"))
-            widths = latch["pulse"]["widths"]
-            view["timings"].append({"related_pin": pin, "sense": None, "type": "min_pulse_width",
-                                    "tables": [("rise_constraint", "pulse_3",
-                                                '            "' + ", ".join(number(w) for w in widths) + '"')]})
-        if latch and pin == cell.latch["data_in"]:
-            enable = cell.latch["enable"]
-            for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
-                tables = latch[kind]["tables"]
-                view["timings"].append({"related_pin": enable, "sense": None, "type": timing_type,
-                                        "tables": [(name, "constraint_3x3", format_values(tables[name]))
-                                                   for name in ("rise_constraint", "fall_constraint")]})
-        if latch:
-            energies = latch["inputs"][pin]
-            rows = {}
-            for i in sorted(energies):
-                for name, event in energies[i].items():
-                    value = measure.internal_energy(event["energy"] * 1e-12, average_leakage * 1e-9,
-                                                    event["window"] * 1e-9, 0.0, 0.0, None) * 1e12
-                    rows.setdefault(name, []).append(value)
-            first, second = ("rise_power", "fall_power") if pin != cell.latch["enable"] else ("fall_power", "rise_power")
-            condition = f"!{cell.latch['enable']}" if pin == cell.latch["data_in"] else f"!{cell.latch['data_in']}"
-            view["powers"].append({"related_pin": None, "when": condition, "tables": [
-                (first, "energy_7", '            "' + ", ".join(number(v) for v in rows["first"]) + '"'),
-                (second, "energy_7", '            "' + ", ".join(number(v) for v in rows["second"]) + '"')]})
         pins.append(view)
 
     for output in cell.outputs:
@@ -174,21 +142,142 @@ def cell_view(entry, corner, area):
             tables += [(name, "scalar", '            "0"') for name in ("rise_transition", "fall_transition")]
             view["timings"].append({"related_pin": enable, "sense": senses[1], "type": "three_state_disable",
                                     "tables": tables})
-        if latch:
-            enable = cell.latch["enable"]
-            tables, powers = _delay_tables([latch["enable_arc"]], sim.SLEWS, sim.LOADS, corner.vdd, average_leakage)
-            view["timings"].append({"related_pin": enable, "sense": "non_unate", "type": "rising_edge",
-                                    "tables": tables})
-            view["powers"].append({"related_pin": enable, "when": None, "tables": powers})
         pins.append(view)
 
-    latch_group = []
-    if cell.latch:
-        latch_group = [(key, cell.latch[key]) for key in ("enable", "data_in", "clear", "preset") if key in cell.latch]
+    return _cell(cell, area, average_leakage, leakage_states, pins)
+
+
+def _cell(cell, area, average_leakage, leakage_states, pins, latch=(), statetable=None):
     return {"name": cell.name, "area": number(area), "physical": cell.kind == "physical",
             "leakage": number(average_leakage),
             "leakage_states": [(w if isinstance(w, str) else when(w), number(v)) for w, v in leakage_states],
-            "pins": pins, "latch": latch_group}
+            "pins": pins, "latch": list(latch), "statetable": statetable}
+
+
+# LATCH CELLS
+def _edge_tables(runs, loads, vdd, leakage):
+    """Delay, transition and internal energy tables of one arc, each edge worst (delay, transition) or
+    mean (energy) over the runs that make it; an edge no run makes is left out."""
+    timing, powers = [], []
+    for edge in ("rise", "fall"):
+        made = [points for points in runs if edge in points[next(iter(points))]]
+        if not made:
+            continue
+        slews = sim.SLEWS
+        timing.append((f"cell_{edge}", "delay_7x7",
+                       format_values(merge([table(points, "delay", edge, slews, loads) for points in made]))))
+        timing.append((f"{edge}_transition", "delay_7x7",
+                       format_values(merge([table(points, "transition", edge, slews, loads) for points in made]))))
+        energies = [table(internal_energy(points, edge, loads, vdd, leakage), "internal", edge, slews, loads)
+                    for points in made]
+        powers.append((f"{edge}_power", "energy_7x7",
+                       format_values(merge(energies, pick=lambda values: sum(values) / len(values)))))
+    order = {"cell_rise": 0, "rise_transition": 1, "cell_fall": 2, "fall_transition": 3}
+    return sorted(timing, key=lambda item: order[item[0]]), powers
+
+
+def _arc_points(latch, output, pin):
+    """Each run's points for one output from one pin, as {(i, j): {output edge: event}}."""
+    found = []
+    for (first, _), points in latch["arcs"]:
+        if first.pin != pin:
+            continue
+        events = {}
+        for key, pair in points.items():
+            for event in pair:
+                found_output = event["outputs"].get(output)
+                if found_output:
+                    events.setdefault(key, {})[found_output["out_edge"]] = found_output
+        if events:
+            found.append(events)
+    return found
+
+
+def latch_view(entry, corner, area, average_leakage):
+    cell, latch = entry["cell"], entry["latch"]
+    machine = machines.Machine(cell)
+    enable = machine.enable_pin
+    enable_slews, data_slews = sequential.axes(cell)
+    constraint_template = f"constraint_{len(enable_slews)}x{len(data_slews)}"
+
+    # input charge: arc runs at the capacitance point, quiet runs at its slew
+    charge = {}
+    for (first, _), points in latch["arcs"]:
+        for event in points[sim.CAPACITANCE_POINT]:
+            charge.setdefault(first.pin, {}).setdefault(event["input_edge"], []).append(event["input_charge"])
+    for pin, quiet in latch["inputs"].items():
+        for edge, rows in quiet["edges"].items():
+            charge.setdefault(pin, {}).setdefault(edge, []).append(rows[sim.CAPACITANCE_POINT[0]]["charge"])
+
+    pins = []
+    for pin in cell.inputs:
+        if set(charge.get(pin, {})) != {"rise", "fall"}:
+            raise TableError(f"{cell.name}: no run switches input {pin} both ways")
+        view = {"name": pin, "direction": "input", "attributes": _capacitances(charge[pin], corner.vdd),
+                "timings": [], "powers": []}
+        if pin == enable:
+            view["attributes"].insert(0, ("clock", "true"))
+            widths = latch["pulse"]["widths"]
+            view["timings"].append({"related_pin": pin, "sense": None, "type": "min_pulse_width",
+                                    "tables": [("rise_constraint", f"pulse_{len(widths)}",
+                                                '            "' + ", ".join(number(w) for w in widths) + '"')]})
+        for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling"), ("open_setup", "setup_rising")):
+            found = latch["constraints"].get((kind, pin))
+            if not found:
+                continue
+            view["timings"].append({"related_pin": enable, "sense": None, "type": timing_type,
+                                    "tables": [(name, constraint_template, format_values(found["tables"][name]))
+                                               for name in ("rise_constraint", "fall_constraint")
+                                               if name in found["tables"]]})
+        quiet = latch["inputs"].get(pin)
+        if quiet:
+            tables = []
+            for edge in ("rise", "fall"):
+                rows = quiet["edges"][edge]
+                values = [measure.internal_energy(rows[i]["energy"] * 1e-12, average_leakage * 1e-9,
+                                                  rows[i]["window"] * 1e-9, 0.0, 0.0, None) * 1e12 for i in sorted(rows)]
+                tables.append((f"{edge}_power", "energy_7", '            "' + ", ".join(number(v) for v in values) + '"'))
+            view["powers"].append({"related_pin": None, "when": when(quiet["when"]), "tables": tables})
+        pins.append(view)
+
+    stored = [output for output in cell.outputs if machines.STATE in logic.names(logic.parse(cell.functions[output]))]
+    for output in cell.outputs:
+        view = {"name": output, "direction": "output", "timings": [], "powers": [],
+                "attributes": [("function", f'"{cell.functions[output]}"'), ("max_capacitance", number(sim.LOADS[-1])),
+                               ("max_transition", number(sim.SLEWS[-1]))]}
+        for pin in cell.inputs:
+            runs = _arc_points(latch, output, pin)
+            if not runs:
+                continue
+            tables, powers = _edge_tables(runs, sim.LOADS, corner.vdd, average_leakage)
+            if pin == enable and output in stored:
+                kind, sense = "rising_edge", "non_unate"
+            else:
+                kind, sense = "combinational", _sense(latch, output, pin)
+            view["timings"].append({"related_pin": pin, "sense": sense, "type": kind, "tables": tables})
+            view["powers"].append({"related_pin": pin, "when": None, "tables": powers})
+        pins.append(view)
+
+    if machine.liberty_form() == "statetable":
+        names, rows = machine.statetable()
+        return _cell(cell, area, average_leakage, entry["leakage"], pins,
+                     statetable={"inputs": names, "rows": rows})
+    group = [(key, cell.latch[key]) for key in ("enable", "data_in", "clear", "preset") if key in cell.latch]
+    return _cell(cell, area, average_leakage, entry["leakage"], pins, latch=group)
+
+
+def _sense(latch, output, pin):
+    """positive_unate where the output always follows the pin's edge, negative where it always opposes it."""
+    senses = set()
+    for (first, _), points in latch["arcs"]:
+        if first.pin != pin:
+            continue
+        for event in points[next(iter(points))]:
+            found = event["outputs"].get(output)
+            if found:
+                senses.add("positive" if found["out_edge"] == event["input_edge"] else "negative")
+    return {frozenset({"positive"}): "positive_unate", frozenset({"negative"}): "negative_unate"}.get(
+        frozenset(senses), "non_unate")
 
 
 def render(corner, entries, areas):
@@ -202,4 +291,5 @@ def render(corner, entries, areas):
                           slews=[number(s) for s in sim.SLEWS], loads=[number(c) for c in sim.LOADS],
                           enable_slews=[number(s) for s in sequential.ENABLE_SLEWS],
                           data_slews=[number(s) for s in sequential.DATA_SLEWS],
+                          ends=[number(s) for s in sequential.ENABLE_SLEWS[::2]],
                           cells=[cell_view(entry, corner, areas[entry["cell"].name]) for entry in entries])

@@ -18,19 +18,17 @@ def _state_name(state):
     return "_".join(f"{name}{level}" for name, level in sorted(state.items())) or "alone"
 
 
-def jobs_for(cell, corner, build_dir, extracted_dir):
+def _place(cell, corner, build_dir, extracted_dir):
     netlist = Path(extracted_dir).resolve() / f"{cell.name}.spice"
     if not netlist.is_file():
         raise CharError(f"{netlist}: no extracted netlist; run 'signoff extract signoff/wirecode.toml {cell.name}'")
-    base = Path(build_dir).resolve() / "char" / corner.name / cell.name
+    return Path(build_dir).resolve() / "char" / corner.name / cell.name, netlist
+
+
+def jobs_for(cell, corner, build_dir, extracted_dir, runs=None):
+    base, netlist = _place(cell, corner, build_dir, extracted_dir)
     if cell.latch:
-        # the open latch is the only combinational arc, D to Q while G is asserted
-        data, enable = cell.latch["data_in"], cell.latch["enable"]
-        output = cell.outputs[0]
-        arcs = [sim.Arc(cell, corner, data, output, {enable: 1}, "positive", base / f"{data}_{output}", netlist)]
-        latch = [sequential.LatchJob(cell, corner, kind, base / kind, netlist)
-                 for kind in ("enable_arc", "setup", "hold", "pulse", "inputs", "leakage")]
-        return arcs, latch
+        return [], sequential.jobs(cell, corner, base, netlist, runs)
     complements = cell.complements or {}
     # outputs that one control releases at one level share their enable and disable runs
     groups = {}
@@ -116,29 +114,56 @@ def _run(job):
     return sim.run_leakage(job)
 
 
+def _pool(jobs, workers):
+    """{id(job): outcome}, the longest runs first so that the pool ends together."""
+    if not jobs:
+        return {}
+    order = sorted(range(len(jobs)), key=lambda k: getattr(jobs[k], "kind", "") not in ("setup", "hold", "open_setup", "pulse"))
+    with multiprocessing.Pool(processes=max(1, min(workers, len(jobs)))) as pool:
+        outcomes = pool.map(_run, [jobs[k] for k in order], chunksize=1)
+    return {id(jobs[k]): outcome for k, outcome in zip(order, outcomes)}
+
+
 def characterise(names, corner_names, build_dir, extracted_dir, workers=None):
     """Every table of every named cell at every named corner, one ngspice session per job."""
-    plan = []
     for corner_name in corner_names:
         if corner_name not in CORNERS:
             raise CharError(f"no corner '{corner_name}'; the corners are {', '.join(CORNERS)}")
+    workers = workers or os.cpu_count() or 1
+
+    # a latch cell's runs are tried at the table's ends first, and only the slow side states are run whole
+    scans = {}
+    for corner_name in corner_names:
         for name in names:
             cell = cells.cell(name)
-            arcs, others = jobs_for(cell, CORNERS[corner_name], build_dir, extracted_dir)
+            if cell.latch:
+                base, netlist = _place(cell, CORNERS[corner_name], build_dir, extracted_dir)
+                scans[(corner_name, name)] = sequential.scans(cell, CORNERS[corner_name], base, netlist)
+    tried = _pool([job for found in scans.values() for job in found], workers)
+
+    plan = []
+    for corner_name in corner_names:
+        for name in names:
+            cell = cells.cell(name)
+            runs = None
+            if cell.latch:
+                runs = sequential.chosen([(job, tried[id(job)]) for job in scans[(corner_name, name)]])
+            arcs, others = jobs_for(cell, CORNERS[corner_name], build_dir, extracted_dir, runs)
             plan.append((corner_name, cell, arcs, others))
-    jobs = [job for _, _, arcs, others in plan for job in arcs + others]
-    # the longest runs first, so the pool ends together
-    order = sorted(range(len(jobs)), key=lambda k: getattr(jobs[k], "kind", "") not in ("setup", "hold"))
-    workers = workers or os.cpu_count() or 1
-    with multiprocessing.Pool(processes=max(1, min(workers, len(jobs)))) as pool:
-        outcomes = pool.map(_run, [jobs[k] for k in order], chunksize=1)
-    results = {id(jobs[k]): outcome for k, outcome in zip(order, outcomes)}
+    results = _pool([job for _, _, arcs, others in plan for job in arcs + others], workers)
     out = {}
     for corner_name, cell, arcs, others in plan:
         entry = {"cell": cell, "arcs": [pair for arc in arcs for pair in expanded(arc, results[id(arc)])]}
         if cell.latch:
-            entry["latch"] = {job.kind: results[id(job)] for job in others}
-            entry["leakage"] = entry["latch"]["leakage"]
+            latch = entry["latch"] = {"arcs": [], "constraints": {}}
+            for job in others:
+                if job.kind == "arc":
+                    latch["arcs"].append((job.runs[0], results[id(job)]))
+                elif job.pin:
+                    latch["constraints"][(job.kind, job.pin)] = results[id(job)]
+                else:
+                    latch[job.kind] = results[id(job)]
+            entry["leakage"] = latch["leakage"]
         else:
             entry["leakage"] = list(zip(others[0].states, results[id(others[0])]))
             for job in others[1:]:

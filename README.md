@@ -6,10 +6,10 @@ with Pre-Encoded Mechanism" (sections 2 and 3). The multiplier group wants exact
 lowest energy per operation at 1.8 V, so every cell is judged on energy first and speed second.
 
 This release holds the template, the inverter `wc_inv_1`, the transparent latch `wc_dlat_1`, the
-gated encoder `wc_genc_1`, the well tap `wc_tap_1`, the fill `wc_fill_1`, their Liberty at three
-corners from our own ngspice runs, the golden model of a partial-product row (`wirecode/booth.py`),
-and a routed block (the operand register of the gated row with its G driver, and the encoder on the
-latched triplet).
+pre-encoder `wc_pre_1`, the gated encoder `wc_genc_1`, the well tap `wc_tap_1`, the fill `wc_fill_1`,
+their Liberty at three corners from our own ngspice runs, the golden model of a partial-product row
+(`wirecode/booth.py`), and a routed block (the operand register of the gated row enabled by the
+pre-encoder's GE, the pre-encoder on the bus triplet, and the encoder on the latched triplet).
 Everything the plan asks for and we have not built yet is listed in `signoff/pending`.
 
 ## Commands
@@ -104,15 +104,24 @@ output, as signoff loads them. A run's energy leaves out the C V^2 of every outp
 | axes | slew 0.01 to 1 ns and load 0.0005 to 0.05 pF, 7 x 7 |
 | internal energy | supply energy over the event, less leakage over the window and, for a rising output, C V^2 of the load |
 | input capacitance | input source charge over the swing at 0.05 ns and 0.002 pF |
-| leakage | operating point per input state with gmin at 1e-15 S, because the default 1e-12 S adds about 1.8 pA across every reverse-biased junction; a closed latch holds the D it shows, chosen by a nodeset on Q and on its storage node |
-| setup and hold | D against G falling, 3 x 3 (G slew x D slew), bisection of 8 steps from a bracket of one to two D-to-Q delays, widened at most 4 times |
-| pulse width | least high pulse on G that passes D both ways, bisection as above |
+| leakage | operating point per input state with gmin at 1e-15 S, because the default 1e-12 S adds about 1.8 pA across every reverse-biased junction; a closed latch is taken in every state it can hold, chosen by a nodeset on its outputs and storage node |
+| setup and hold | each data pin against the enable falling, in every state where the order of the two edges decides what is stored, 3 x 3 (enable slew x data slew, 2 x 2 for `wc_pre_1`), bisection of 8 steps from a bracket of one to two data-to-output delays, widened at most 4 times |
+| setup to the opening edge | `wc_pre_1` only: the bus against G rising, least time at which no output that switches after G is 10% later than with the bus long settled and none that must stand moves by half its swing |
+| pulse width | least high pulse on the enable that stores a new value, worst over the states where it does, bisection as above |
 | three-state enable | control pin at 50% to output at 50%, 7 x 7; the output is held at the other rail through 500 ohm until 20 ps before the control edge, because a gated stage can still drive its released output from the charge on its virtual rails |
 | three-state disable | control pin at 50% to the released output moving 10% of the swing, pulled toward the other rail through 100 kohm from the control's 50% point, 7 x 7 |
 | released output capacitance | charge from a source that ramps the released pin, over the swing |
 
-A latch is driven through ngspice's pipe mode, so that a search can decide between runs without
-loading the models again. signoff re-simulates with the same gmin, set under `[spice]` in
+A latch cell is characterised from the catalogue's description of it (enable, data, preset and clear
+over the input pins, and outputs as functions of the pins and the stored value IQ), never from pin
+names. Every settled state and pin gives a run in which the pin switches and switches back, started
+from a nodeset on the state's outputs and storage node. Each run is tried at the two ends of the
+table (0.01 ns with 0.0005 pF, and 1 ns with 0.05 pF), and whole tables are run only for the fewest
+runs that give every output edge's slowest delay and transition within 1% or 0.5 ps, which takes
+`wc_pre_1` from 36 runs to about 8. A latch cell whose data pins also preset or clear it
+(`wc_pre_1`) is written as a Liberty statetable, the others as a latch group. Searches are driven
+through ngspice's pipe mode, so that a search can decide between runs without loading the models
+again. signoff re-simulates with the same gmin, set under `[spice]` in
 `signoff/wirecode.toml`.
 
 ## Beside the kit
