@@ -41,10 +41,12 @@ lib: venv
 	$(BIN)/wirecode --build $(BUILD) char
 
 # doc/kit.csv feeds the datasheets before signoff runs, so it is compared with the fresh kit bench
-# afterwards; signoff's verdict is printed again as the last line
+# afterwards; wc_pre_1's delay tables are compared with decks of our own, since signoff's runs stop
+# on its pin GE (signoff/pending); signoff's verdict is printed again as the last line
 signoff:
 	$(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.txt; status=$${PIPESTATUS[0]}; \
 	$(BIN)/wirecode --build $(BUILD) kit-check || status=1; \
+	$(BIN)/wirecode --build $(BUILD) second wc_pre_1 || status=1; \
 	tail -n 1 $(BUILD)/signoff.txt; exit $$status
 
 # signoff extract reads the committed layouts, and the datasheets read the kit table, so the layouts

@@ -33,6 +33,9 @@ def main(argv=None):
     rows_command.add_argument("output")
     check_command = commands.add_parser("kit-check", help="compare doc/kit.csv with signoff's last run")
     check_command.add_argument("--values", default=None, help="signoff's spec/values.csv (default: under the build folder)")
+    second_command = commands.add_parser("second", help="compare a latch cell's delay tables with decks of our own")
+    second_command.add_argument("cells", nargs="+")
+    second_command.add_argument("--extracted", default="build/extracted", help="signoff extract netlists")
     char_command = commands.add_parser("char", help="characterise cells into build/lib, one Liberty per corner")
     char_command.add_argument("cells", nargs="*")
     char_command.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
@@ -61,6 +64,17 @@ def main(argv=None):
             for path in library.build(_names(arguments.cells), arguments.corners, arguments.build,
                                       arguments.extracted, arguments.workers):
                 print(f"char: {path}")
+        elif arguments.command == "second":
+            from .char import second
+            failed = 0
+            for name in arguments.cells:
+                for corner, (misses, checked) in second.compare_corners(name, arguments.build, arguments.extracted).items():
+                    for line in misses:
+                        print(f"second: {name} {corner}: {line}")
+                    print(f"second: {name} {corner}: {checked - len(misses)} of {checked} delay tables agree")
+                    failed += len(misses)
+            if failed:
+                return 1
         elif arguments.command == "kit-cells":
             print(" ".join(cell.kit.cell for cell in figures.paired()))
         elif arguments.command == "kit-rows":

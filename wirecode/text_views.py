@@ -89,7 +89,9 @@ def verilog(name, liberty_path=TYPICAL_LIBERTY):
             lines += [f"        {branch} ({condition})", f"            IQ = {value};"]
             branch = "else if"
         lines.append("")
-    for output in cell.outputs:
+    # a switch cell's virtual rails are inout pins that it drives or releases
+    driven = cell.outputs + [p.name for p in cell.signal_pins if p.direction == "inout" and p.name in cell.functions]
+    for output in driven:
         function = cell.functions.get(output)
         try:
             expression = logic.verilog(logic.parse(function))

@@ -21,7 +21,7 @@ module wc_dlat_1 (
     specify
         $width(posedge G, 0.1391);
         (D => Q) = (0.1479, 0.2288);
-        (posedge G => (Q +: D)) = (0.1291, 0.2013);
+        (posedge G => (Q +: D)) = (0.1292, 0.2013);
         $setuphold(negedge G, D, 0.1720, -0.1402);
     endspecify
 endmodule

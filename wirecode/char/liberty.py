@@ -92,6 +92,10 @@ def cell_view(entry, corner, area):
     if entry.get("latch"):
         return latch_view(entry, corner, area, average_leakage)
 
+    for pin, edges in entry.get("charges", {}).items():
+        for edge, charges in edges.items():
+            charge.setdefault(pin, {}).setdefault(edge, []).extend(charges)
+
     for output, runs in entry.get("three_state", {}).items():
         i, j = sim.CAPACITANCE_POINT if len(runs["enable"]) > 1 else (0, 0)
         for event in runs["enable"][(i, j)].values():
@@ -109,6 +113,10 @@ def cell_view(entry, corner, area):
         view = {"name": pin, "direction": "input", "attributes": _capacitances(charge[pin], corner.vdd),
                 "timings": [], "powers": []}
         pins.append(view)
+
+    # a switch cell's virtual rails carry no logic function
+    pins += [{"name": pin.name, "direction": "inout", "attributes": [], "timings": [], "powers": []}
+             for pin in cell.signal_pins if pin.direction == "inout"]
 
     for output in cell.outputs:
         view = {"name": output, "direction": "output", "timings": [], "powers": [],

@@ -66,6 +66,15 @@ def jobs_for(cell, corner, build_dir, extracted_dir, runs=None):
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
     states = [state for state in states if _legal(state, complements, None)]
     leakage = sim.Leakage(cell, corner, base / "leakage", netlist, states if cell.inputs else [])
+    # an input that no arc, enable or follower moves (a switch cell's Z) gets a run of its own
+    moved = {pin for arc in arcs for pin in (arc.pin, *arc.followers)}
+    moved |= {threestate.control(cell, job.output, complements)[0] for job in others}
+    for pin in cell.inputs:
+        if pin in moved or pin in complements:
+            continue
+        followers = tuple(c for c, source in complements.items() if source == pin)
+        held = {p: 0 for p in cell.inputs if p != pin and p not in followers}
+        others.append(sim.Charge(cell, corner, pin, held, base / f"{pin}_capacitance", netlist, followers))
     return arcs, [leakage] + others
 
 
@@ -111,6 +120,8 @@ def _run(job):
         return sequential.run(job)
     if isinstance(job, threestate.ThreeStateJob):
         return threestate.run(job)
+    if isinstance(job, sim.Charge):
+        return sim.run_charge(job)
     return sim.run_leakage(job)
 
 
@@ -168,6 +179,11 @@ def characterise(names, corner_names, build_dir, extracted_dir, workers=None):
             entry["leakage"] = list(zip(others[0].states, results[id(others[0])]))
             for job in others[1:]:
                 outcome = results[id(job)]
+                if isinstance(job, sim.Charge):
+                    for pin, edges in outcome.items():
+                        for edge, charge in edges.items():
+                            entry.setdefault("charges", {}).setdefault(pin, {}).setdefault(edge, []).append(charge)
+                    continue
                 measured = {job.output: outcome} if job.kind == "capacitance" else outcome
                 for output, found in measured.items():
                     entry.setdefault("three_state", {}).setdefault(output, {})[job.kind] = found

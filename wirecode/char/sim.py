@@ -44,6 +44,18 @@ class Arc:
 
 
 @dataclass
+class Charge:
+    """An input that no arc switches (a switch cell's Z), pulsed with its followers for its capacitance."""
+    cell: object
+    corner: object
+    pin: str
+    state: dict
+    folder: Path
+    netlist: Path
+    followers: tuple = ()
+
+
+@dataclass
 class Leakage:
     cell: object
     corner: object
@@ -106,6 +118,46 @@ def arc_deck(arc):
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def charge_deck(job):
+    vdd = job.corner.vdd
+    edge = ramp(SLEWS[CAPACITANCE_POINT[0]])
+    moving = [job.pin, *job.followers]
+    lines = [f"* wirecode char {job.cell.name} {job.pin} capacitance at {job.corner.name}",
+             header(job.corner).rstrip(), f".include {job.netlist}", _instance(job.cell)]
+    lines += _sources(job.cell, job.corner, job.state)
+    for name in moving:
+        low, high = (0, vdd) if name == job.pin else (vdd, 0)
+        lines.append(f"v{name.lower()} {name.lower()} 0 pulse({low:g} {high:g} 1n {edge:.6g}n {edge:.6g}n "
+                     f"{SETTLE_CHARGE:g}n 100n)")
+    lines += [f"cload_{name.lower()} {name.lower()} 0 {LOADS[CAPACITANCE_POINT[1]]:g}p" for name in job.cell.outputs]
+    probes = " ".join(f"i(v{name.lower()})" for name in moving)
+    stop = 1 + 2 * (edge + SETTLE_CHARGE)
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", f"save {probes}",
+              f"tran {edge / 200:.4e}n {stop:.6g}n 0 0.004n", f"wrdata charge.txt {probes}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+SETTLE_CHARGE = 3.0       # ns held after each edge of a capacitance pulse
+
+
+def run_charge(job):
+    """{pin: {edge of that pin: charge in C}} for the pin and each follower."""
+    _open(job.folder)
+    _ngspice(job.folder, charge_deck(job))
+    moving = [job.pin, *job.followers]
+    wave = measure.read_wrdata(job.folder / "charge.txt", [f"i(v{name.lower()})" for name in moving])
+    edge = ramp(SLEWS[CAPACITANCE_POINT[0]])
+    windows = ((1.0, 1.0 + edge + SETTLE_CHARGE), (1.0 + edge + SETTLE_CHARGE, 1 + 2 * (edge + SETTLE_CHARGE)))
+    out = {}
+    for name in moving:
+        rising_first = name == job.pin
+        for index, (start, stop) in enumerate(windows):
+            charge = measure.integral(wave["time"], wave[f"i(v{name.lower()})"], start * 1e-9, stop * 1e-9)
+            rising = rising_first == (index == 0)
+            out.setdefault(name, {})["rise" if rising else "fall"] = abs(charge)
+    return out
 
 
 def leakage_deck(job):

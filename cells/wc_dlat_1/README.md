@@ -8,7 +8,7 @@
 | pin | direction | function or use | input capacitance at tt (fF) |
 |---|---|---|---|
 | D | input | signal | 1.78 |
-| G | input | signal | 3.47 |
+| G | input | signal | 3.46 |
 | Q | output | `Q = IQ` |  |
 | VDD | inout | power rail |  |
 | VSS | inout | ground rail |  |
@@ -42,14 +42,14 @@ The cell is 14.4 um2 (4.32 x 3.33 um, nine sites), from the SIZE in cells/wc_dla
 
 | corner | VDD (V) | temperature (°C) | leakage (pW) |
 |---|---|---|---|
-| tt | 1.80 | 25 | 7.59 |
-| ss | 1.60 | 100 | 11.8 |
-| ff | 1.95 | -40 | 19.5 |
+| tt | 1.80 | 25 | 7.30 |
+| ss | 1.60 | 100 | 12.1 |
+| ff | 1.95 | -40 | 18.8 |
 
 | arc | tt rise (ns) | tt fall (ns) | tt energy (fJ) | ss rise (ns) | ss fall (ns) | ss energy (fJ) | ff rise (ns) | ff fall (ns) | ff energy (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | D to Q | 0.148 | 0.229 | 18.8 | 0.243 | 0.381 | 15.0 | 0.103 | 0.152 | 21.8 |
-| G to Q | 0.129 | 0.201 | 16.1 | 0.210 | 0.344 | 12.9 | 0.0905 | 0.129 | 18.8 |
+| G to Q | 0.129 | 0.201 | 16.2 | 0.210 | 0.344 | 12.9 | 0.0906 | 0.129 | 18.8 |
 
 Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states. An enable row gives the output leaving the released state for 1 (rise) and 0 (fall), and a disable row the output released from 0 (rise) and 1 (fall); Liberty gives a released output no internal energy.
 
