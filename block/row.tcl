@@ -109,8 +109,10 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 1.0 -min_distance
 
 # TAPS
 # The tap doubles as the end cap. Tapcell keeps its own taps a full distance
-# away from the row ends, so rows this short would otherwise get none.
-tapcell -tapcell_master wc_tap_1 -endcap_master wc_tap_1 -distance 14 \
+# away from the row ends, so rows this short would otherwise get none. Taps
+# alternate between rows, 18 um apart in each, so the gap of 16.6 um takes a
+# 26-site cell and keeps every cell within 15 um of a tap.
+tapcell -tapcell_master wc_tap_1 -endcap_master wc_tap_1 -distance 9 \
     -tap_prefix TAP_ -endcap_prefix TAP_
 
 # POWER

@@ -4,7 +4,7 @@ Design review
 We keep one row here for each of the fourteen findings of "Design review of the wirecode plan"
 (R1 to R14), for each of the four cases from the second review of the plan (S1 to S4, issue 6
 of the tracker), and for each finding of the later rounds (C1 to C5, E1, E2, V1 to V3) once the
-part it concerns is built (C3, C4, E2 and V2 so far). S1 to S4 were checked by reading the plan, since none of the parts they concern
+part it concerns is built (C1 in part, C3, C4, E2 and V2 so far). S1 to S4 were checked by reading the plan, since none of the parts they concern
 exists yet, and each holds for the plan as written. None of their fixes is built yet, and the rule
 each one sets is written into the description of the part in ``wirecode/cells.py``. Plan steps are the numbered steps of "wirecode architecture", section "Order of work".
 
@@ -209,6 +209,17 @@ so and names the plan step that will build it, and the same item stands as a row
        ``signoff/wirecode.toml``) at tt, ss and ff, and the ``encoder_swap`` fault
        (``tests/faults/encoder_swap.patch``), which signoff's ``faults`` check sees fail that
        ``logic`` item.
+   * - C1
+     - high
+     - ``wc_gdec_1`` in its fixture with VVDD and VVSS as inout signal pins with no function.
+       signoff drives such a pin from an ideal source like an input, so at Z = 0, NEG = 1, X = 0 and
+       VVDD = 0 the header ties VDD to a node held at 0 V and NX cannot rise. As pg_pins they would
+       be ideal rails, and NX would never float.
+     - ``bias = {VVDD = "open", VVSS = "open"}`` in the ``[[cell]]`` entries of ``wc_gsw_1``,
+       ``wc_gdec_1`` and ``wc_cdec_1``, so only the fixture drives them.
+     - In place for ``wc_gsw_1``, whose ``[[cell]]`` also names the ``gsw`` bench to stand in for
+       logic and arcs; signoff ``liberty`` on ``wc_gsw_1`` at tt, ss and ff. The case itself, signoff
+       ``logic`` and ``arcs`` on ``wc_gdec_1`` in its fixture, waits for that cell (plan step 5).
    * - C3
      - medium
      - ``wc_pre_1`` as a Liberty latch with enable G, data_in EQ and preset ``EQ | !RN``. OpenSTA

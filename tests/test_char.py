@@ -3,7 +3,7 @@ import re
 import pytest
 
 from wirecode import cells, logic
-from wirecode.char import liberty, measure, sim
+from wirecode.char import liberty, measure, run, sim
 from wirecode.char.corners import CORNERS
 
 
@@ -194,3 +194,28 @@ def test_energy_of_a_run_leaves_out_the_other_rising_output(tmp_path):
     assert points["fall"]["window"] == pytest.approx(window)
     assert points["rise"]["energy"] - points["fall"]["energy"] == pytest.approx(load * vdd * vdd, rel=1e-3)
     assert points["rise"]["energy"] == pytest.approx(vdd * 1e-6 * window * 1e-9 * 1e12, rel=1e-3)
+
+
+def test_input_capacitance_run_by_hand(cases, tmp_path):
+    # 10 fF on Z and 5 fF on ZN, which switches with it: charge C V at 1.8 V on each edge
+    cell = cells.cell("wc_gsw_1")
+    job = sim.Charge(cell, CORNERS["tt"], "Z", {}, tmp_path / "run", cases / "gsw_caps.spice", ("ZN",))
+    found = sim.run_charge(job)
+    for edge in ("rise", "fall"):
+        assert found["Z"][edge] == pytest.approx(10e-15 * 1.8, rel=0.01)
+        assert found["ZN"][edge] == pytest.approx(5e-15 * 1.8, rel=0.01)
+
+
+def test_input_capacitance_run_without_netlist_fails(tmp_path):
+    job = sim.Charge(cells.cell("wc_gsw_1"), CORNERS["tt"], "Z", {}, tmp_path / "run", tmp_path / "none.spice",
+                     ("ZN",))
+    with pytest.raises(sim.SimulationError):
+        sim.run_charge(job)
+
+
+def test_switch_cell_gets_a_capacitance_run(tmp_path):
+    (tmp_path / "wc_gsw_1.spice").write_text("")
+    arcs, others = run.jobs_for(cells.cell("wc_gsw_1"), CORNERS["tt"], tmp_path, tmp_path)
+    assert arcs == []
+    charges = [job for job in others if isinstance(job, sim.Charge)]
+    assert [(job.pin, job.followers) for job in charges] == [("Z", ("ZN",))]

@@ -87,6 +87,7 @@ CELLS = [
     Cell("wc_gdec_1", "gated decoder, one bit",
          _pins("X NXP NEG OT OTN Z ZN", "NX PP", ("VVDD", "VVSS")),
          {"NX": "NEG^X", "NX.three_state": "Z", "PP": "!Z&(OT?NX:NXP)"}, complements={"ZN": "Z", "OTN": "OT"},
+         source="drawn", sites=13,
          rules=("Characterised and signed off in a fixture whose wc_gsw_1 also carries four more XORs with "
                 "their loads, switching the same way as the cell under test (S2).",
                 "PP has no two-inverter buffer (E1). It is either restored by a stage of its own or left "
@@ -96,7 +97,7 @@ CELLS = [
                 "The least G-high time in the datasheet includes G to Z (S1).")),
     Cell("wc_gsw_1", "header/footer pair of a group", _pins("Z ZN", "", ("VVDD", "VVSS")),
          {"VVDD": "1", "VVDD.three_state": "Z", "VVSS": "0", "VVSS.three_state": "!ZN"},
-         complements={"ZN": "Z"}, source="drawn", sites=17,
+         complements={"ZN": "Z"}, source="drawn", sites=17, built=True,
          rules=("The least G-high time in the datasheet includes G to Z (S1).",)),
     Cell("wc_cdec_1", "compact decoder, XOR only", _pins("X NEG", "NX", ("VVDD", "VVSS")),
          {"NX": "NEG^X"}),

@@ -90,6 +90,28 @@ NOTES = {
                  "The constraint tables have two points on each axis (0.02 and 0.5 ns), and the delay tables "
                  "come from the side states that were slowest when every state was run at the two ends of the "
                  "table."],
+    "wc_gsw_1": ["lclayout 0.0.18 (placer meta, which took its Euler placer, router dijkstra, 100 iterations, hash "
+                 "seed 0) had not finished placing the 26 transistors after 30 CPU minutes, when we stopped it, so "
+                 "cells/wc_gsw_1/wc_gsw_1.py draws the cell.",
+                 "The header is 16 fingers of `pfet_01v8_hvt` at 1.15 um (18.4 um) and the footer 10 fingers of "
+                 "`nfet_01v8` at 0.86 um (8.6 um), the tallest strips the template allows, in 17 sites. They were "
+                 "sized so that five decoder XORs on VVDD and VVSS, switching together into 5 fF each, are at most "
+                 "10% slower than on the real rails. In ngspice runs of the extracted cell with five stand-in XORs "
+                 "the worst event was 1.100 times the real-rail delay at tt, 1.105 at ss and 1.102 at ff.",
+                 "The header is on `pfet_01v8_hvt`, as every pull-up of the library. A `pfet_01v8` header meets the "
+                 "same delay with 14 fingers, two sites less, but leaks 175 times more on its own at tt and 600 times "
+                 "more at ss, which would leave the footer alone to hold the group's leakage down. The wake costs "
+                 "little either way: after a long sleep VVDD sits at 1.57 to 1.77 V and VVSS at 0.37 to 0.48 V at "
+                 "tt, and from Z falling through 50% (50 ps edges) both rails are within 10% of theirs in 31 ps at "
+                 "tt, 29 ps at ss and 35 ps at ff.",
+                 "Asleep, a group of five stand-in XORs draws 0.67 to 0.79 pW at tt against 21 to 42 pW on the real "
+                 "rails, but 46 to 84 pW at ss against 48 to 90 pW, because at 100 C the XORs' p diffusions leak "
+                 "into the n-well, which stays on VDD. Gating a group saves little at ss.",
+                 "Z and ZN load the pre-encoder with 20 fF and 12 fF, the gates of the header and footer.",
+                 "VVDD and VVSS have no function in Liberty, and signoff leaves them open (C1). The `gsw` bench "
+                 "stands in for signoff's logic and arcs checks with binding rows: the Z level that turns the "
+                 "header on, the ZN level that turns the footer on, and the on-resistance of each at a 50 mV "
+                 "drop."],
     "wc_dlat_1": ["lclayout could not route the latch. On the 0.24 um grid, hash seed 2 converged and then stopped "
                   "on an assertion in lclayout's router, and seeds 0, 1, 3 and 4 had not converged after about "
                   "200 iterations when we stopped them. On a 0.12 um grid, seed 0 stopped on the same assertion. "

@@ -6,10 +6,12 @@ with Pre-Encoded Mechanism" (sections 2 and 3). The multiplier group wants exact
 lowest energy per operation at 1.8 V, so every cell is judged on energy first and speed second.
 
 This release holds the template, the inverter `wc_inv_1`, the transparent latch `wc_dlat_1`, the
-pre-encoder `wc_pre_1`, the gated encoder `wc_genc_1`, the well tap `wc_tap_1`, the fill `wc_fill_1`,
+pre-encoder `wc_pre_1`, the gated encoder `wc_genc_1`, the group switch `wc_gsw_1`, the well tap
+`wc_tap_1`, the fill `wc_fill_1`,
 their Liberty at three corners from our own ngspice runs, the golden model of a partial-product row
 (`wirecode/booth.py`), and a routed block (the operand register of the gated row enabled by the
-pre-encoder's GE, the pre-encoder on the bus triplet, and the encoder on the latched triplet).
+pre-encoder's GE, the pre-encoder on the bus triplet, the encoder on the latched triplet, and the
+switch of decoder group 1).
 Everything the plan asks for and we have not built yet is listed in `signoff/pending`.
 
 ## Commands
@@ -186,6 +188,26 @@ These are the figures of `signoff run signoff/wirecode.toml` on the commit that 
 the floating outputs leak more than the stacked enables save. That miss stands in `signoff/pending`
 with the designs we tried, and the datasheet of `wc_genc_1` says why the XNOR is not gated as in the
 paper's Fig. 8.
+
+## Group switch
+
+The `gsw` bench (`wirecode/bench/gsw.py`, run by signoff at every corner) puts `wc_gsw_1` alone on
+its own supply in three operating points: each virtual rail held 50 mV from its own rail with Z = 0
+and with Z = 1 (ZN the complement), and each at the far rail with Z = 1. It gives the on-resistance
+of the header and of the footer, their off leakage, and the Z level at which the header conducts more
+and the ZN level at which the footer does. signoff binds the two levels (0 and 1) and the
+on-resistances below 350 and 185 ohm, the ss figures of the sizing with 12% margin. These rows stand
+in for signoff's logic and arcs checks, which a cell with no logic output does not have, and the
+header-polarity fault (`tests/faults/header_polarity.patch`) must fail the first of them.
+
+| | header on (ohm) | footer on (ohm) | header off (pW) | footer off (pW) |
+|---|---|---|---|---|
+| tt | 231 | 101 | 42.2 | 3.18 |
+| ss | 313 | 165 | 27.8 | 50.5 |
+| ff | 198 | 66.5 | 145 | 0.206 |
+
+These are the figures of `signoff run signoff/wirecode.toml` on the commit that brought `wc_gsw_1`
+into the library. The datasheet of `wc_gsw_1` argues the header's device and gives the sizing runs.
 
 ## Template
 
