@@ -123,7 +123,13 @@ runs that give every output edge's slowest delay and transition within 1% or 0.5
 `wc_pre_1` from 36 runs to about 8. A latch cell whose data pins also preset or clear it
 (`wc_pre_1`) is written as a Liberty statetable, the others as a latch group. Searches are driven
 through ngspice's pipe mode, so that a search can decide between runs without loading the models
-again. signoff re-simulates with the same gmin, set under `[spice]` in
+again.
+
+signoff's own runs of `wc_pre_1` stop on ngspice's parser, which takes the net of pin GE for its
+greater-or-equal operator (a `tool:` row in `signoff/pending`). Until that is mended, `make signoff`
+also runs `wirecode second wc_pre_1`, which walks a copy of the cell into the start of every event
+the function allows in a deck of its own and compares each of the 28 delay tables at 0.05 ns and
+2 fF with the slowest such event, within signoff's 5% or 2 ps, at every corner. signoff re-simulates with the same gmin, set under `[spice]` in
 `signoff/wirecode.toml`.
 
 ## Beside the kit
