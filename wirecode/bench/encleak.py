@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from .. import cells
-from .run import BenchError, environment, ngspice, parse_echoes
+from .run import BenchError, copy_lines, main_for, ngspice, parse_echoes
 
 CELL = "wc_genc_1"
 CODES = {"000": (0, 0, 0), "111": (1, 1, 1)}
@@ -23,16 +23,7 @@ def deck(cell, vdd, header, netlist):
     """One copy of the cell per state, each on its own supply, and an operating point at each gmin."""
     lines = ["* wirecode encleak bench", f".include {header}", f".include {netlist}"]
     for name, state in states():
-        nodes = []
-        for pin in cell.port_order:
-            if pin == "VDD":
-                nodes.append(f"vdd_{name}")
-            elif pin == "VSS":
-                nodes.append("0")
-            else:
-                nodes.append(f"{pin.lower()}_{name}")
-        lines += [f"x{name} " + " ".join(nodes) + f" {cell.name}", f"vvdd_{name} vdd_{name} 0 {vdd:g}"]
-        lines += [f"v{pin.lower()}_{name} {pin.lower()}_{name} 0 {level * vdd:g}" for pin, level in state.items()]
+        lines += copy_lines(cell, name, vdd, {pin: level * vdd for pin, level in state.items()})
     lines += ["", ".control"]
     for suffix, gmin in GMINS.items():
         lines += [f"option gmin={gmin:g}", "op"]
@@ -64,17 +55,7 @@ def measure(cell, folder, vdd, header, netlist):
 
 
 def main():
-    if (run := environment("encleak")) is None:
-        return 2
-    folder, vdd, header, netlist = run
-    try:
-        values = measure(cells.cell(CELL), folder / "encleak", vdd, header, netlist)
-    except BenchError as error:
-        print(f"encleak bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6e}")
-    return 0
+    return main_for("encleak", lambda *run: measure(cells.cell(CELL), *run))
 
 
 if __name__ == "__main__":

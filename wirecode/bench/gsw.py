@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .. import cells
-from .run import BenchError, environment, ngspice, parse_echoes
+from .run import BenchError, copy_lines, main_for, ngspice, parse_echoes
 
 CELL = "wc_gsw_1"
 DROP = 0.05                      # V across a switch that is on
@@ -22,17 +22,9 @@ def copies(vdd):
 def deck(cell, vdd, header, netlist):
     """One copy of the cell per state, each on its own supply, and one operating point."""
     lines = ["* wirecode gsw bench", f".include {header}", f".include {netlist}"]
+    # the supply source takes another name, since VVDD's own source is vvvdd_<copy>
     for name, levels in copies(vdd):
-        nodes = []
-        for pin in cell.port_order:
-            if pin == "VDD":
-                nodes.append(f"vdd_{name}")
-            elif pin == "VSS":
-                nodes.append("0")
-            else:
-                nodes.append(f"{pin.lower()}_{name}")
-        lines += [f"x{name} " + " ".join(nodes) + f" {cell.name}", f"vsupply_{name} vdd_{name} 0 {vdd:g}"]
-        lines += [f"v{pin.lower()}_{name} {pin.lower()}_{name} 0 {volts:g}" for pin, volts in levels.items()]
+        lines += copy_lines(cell, name, vdd, levels, supply="vsupply")
     lines += ["", ".control", "op"]
 
     # header current flows into the VVDD source, footer current out of the VVSS source
@@ -80,17 +72,7 @@ def measure(cell, folder, vdd, header, netlist):
 
 
 def main():
-    if (run := environment("gsw")) is None:
-        return 2
-    folder, vdd, header, netlist = run
-    try:
-        values = measure(cells.cell(CELL), folder / "gsw", vdd, header, netlist)
-    except BenchError as error:
-        print(f"gsw bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6e}")
-    return 0
+    return main_for("gsw", lambda *run: measure(cells.cell(CELL), *run))
 
 
 if __name__ == "__main__":

@@ -59,3 +59,27 @@ def parse_echoes(output, word, names, source):
     if missing:
         raise BenchError(f"{source}: no {word} printed for {', '.join(missing)}")
     return found
+
+
+def copy_lines(cell, name, vdd, volts, supply="vvdd"):
+    """One copy of the cell on its own supply `supply`_name, each named pin held at its volts; a pin's
+    node and source are named after the pin and the copy."""
+    nodes = ["0" if pin == "VSS" else f"{pin.lower()}_{name}" for pin in cell.port_order]
+    lines = [f"x{name} " + " ".join(nodes) + f" {cell.name}", f"{supply}_{name} vdd_{name} 0 {vdd:g}"]
+    return lines + [f"v{pin.lower()}_{name} {pin.lower()}_{name} 0 {level:g}" for pin, level in volts.items()]
+
+
+def main_for(bench, measure):
+    """A bench's entry under signoff: measure(folder, vdd, header, netlist) gives the figures, printed
+    one per line; exit 2 without signoff's environment and 1 on a BenchError."""
+    if (run := environment(bench)) is None:
+        return 2
+    folder, vdd, header, netlist = run
+    try:
+        values = measure(folder / bench, vdd, header, netlist)
+    except BenchError as error:
+        print(f"{bench} bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6e}")
+    return 0

@@ -80,6 +80,13 @@ def _capacitances(charges, vdd):
             ("fall_capacitance", number(fall))]
 
 
+def _input_view(cell, pin, charge, vdd):
+    if set(charge.get(pin, {})) != {"rise", "fall"}:
+        raise TableError(f"{cell.name}: no run switches input {pin} both ways")
+    return {"name": pin, "direction": "input", "attributes": _capacitances(charge[pin], vdd),
+            "timings": [], "powers": []}
+
+
 def cell_view(entry, corner, area):
     cell = entry["cell"]
     leakage_states = entry["leakage"]
@@ -108,10 +115,7 @@ def cell_view(entry, corner, area):
 
     pins = []
     for pin in cell.inputs:
-        if set(charge.get(pin, {})) != {"rise", "fall"}:
-            raise TableError(f"{cell.name}: no run switches input {pin} both ways")
-        view = {"name": pin, "direction": "input", "attributes": _capacitances(charge[pin], corner.vdd),
-                "timings": [], "powers": []}
+        view = _input_view(cell, pin, charge, corner.vdd)
         pins.append(view)
 
     # a switch cell's virtual rails carry no logic function
@@ -219,10 +223,7 @@ def latch_view(entry, corner, area, average_leakage):
 
     pins = []
     for pin in cell.inputs:
-        if set(charge.get(pin, {})) != {"rise", "fall"}:
-            raise TableError(f"{cell.name}: no run switches input {pin} both ways")
-        view = {"name": pin, "direction": "input", "attributes": _capacitances(charge[pin], corner.vdd),
-                "timings": [], "powers": []}
+        view = _input_view(cell, pin, charge, corner.vdd)
         if pin == enable:
             view["attributes"].insert(0, ("clock", "true"))
             widths = latch["pulse"]["widths"]

@@ -5,7 +5,7 @@ from pathlib import Path
 from . import measure, sim
 from .corners import header
 from .errors import CharFailure
-from .machine import Machine, State
+from .machine import Machine
 from .pipe import Session, pwl
 
 # CONSTRAINT AXES
@@ -79,8 +79,10 @@ def chosen(scanned):
 
 
 def jobs(cell, corner, base, netlist, runs):
-    """Whole-table runs for the chosen side states, and the rest of a latch cell's work."""
+    """Whole-table runs for the chosen side states (every run where none are chosen), and the rest of a
+    latch cell's work."""
     machine = Machine(cell)
+    runs = machine.pulses() if runs is None else runs
     found = [LatchJob(cell, corner, "arc", base / f"arc_{index}", netlist, runs=(run,))
              for index, run in enumerate(runs)]
     found += [LatchJob(cell, corner, kind, base / kind, netlist) for kind in ("inputs", "leakage", "pulse")]
