@@ -168,7 +168,8 @@ so and names the plan step that will build it, and the same item stands as a row
        margin, the user is told 1.8 ns, but PP is valid only at 2.3 ns.
      - Measure from G rising at the row's pin to the last valid PP, at a stated PP load, from both
        Z levels. Run golden at the printed least G-high time.
-     - not built yet: plan step 5 (``wake``) and plan step 6 (``golden``).
+     - not built yet: plan step 5 (``wake``) and plan step 6 (``golden``). The built row fails at
+       the least G high pulse that ``wc_pre_1`` prints, its own, and the datasheet says so.
    * - S2
      - high
      - Decoder timing is judged with one switch pair per decoder, but the row shares one pair

@@ -26,6 +26,10 @@ THREE_STATE = {"three_state_enable": "enable", "three_state_disable": "disable"}
 PULSES = {"rise_constraint": "least {related} high pulse", "fall_constraint": "least {related} low pulse"}
 
 # NOTES
+CONSTRAINT_NOTES = {
+    "wc_pre_1": "The least G high pulse is the cell's own, with 0.5 fF on its outputs. `wc_pprow8` fails at it: Z "
+                "is not cleared and no operand is latched.",
+}
 PHYSICAL = ("lclayout makes only cells with transistors, so wirecode/layout.py draws this one with the same band "
             "code that finishes the logic cells.")
 NOTES = {
@@ -86,7 +90,8 @@ NOTES = {
                  "by the function the order of the bus and G rising decides nothing.",
                  "Bus paths that STA does not time: RN has no recovery or removal check against G, and while "
                  "G = 0 a bus that passes through 000 or 111 on its way sets Z, which parks the row until G "
-                 "rises. Neither changes a product, since Z is evaluated again as G rises.",
+                 "rises. Neither changes the next product, since Z is evaluated again as G rises, but a bus "
+                 "that enters 0X while G = 0 forces the current product to 0 at once.",
                  "The constraint tables have two points on each axis (0.02 and 0.5 ns), and the delay tables "
                  "come from the side states that were slowest when every state was run at the two ends of the "
                  "table."],
@@ -427,7 +432,7 @@ def render(name, liberty_paths=None, kit_table=None):
                        point=corners[0]["point"] if corners else None, index=SPECIFY_POINT,
                        constraint_index=CONSTRAINT_POINT,
                        constraint_slews=_slews(corners[0]["slews"]) if corners else "",
-                       notes=NOTES.get(name, []), kit=kit,
+                       notes=NOTES.get(name, []), constraint_note=CONSTRAINT_NOTES.get(name), kit=kit,
                        ge=[(corner, *ge_fall(path)) for corner, path in _liberty_paths(liberty_paths).items()]
                        if name == "wc_pre_1" else None, ge_fanout=GE_FANOUT, ge_slew=GE_SLEW)
 

@@ -11,7 +11,8 @@ pre-encoder `wc_pre_1`, the gated encoder `wc_genc_1`, the group switch `wc_gsw_
 their Liberty at three corners from our own ngspice runs, the golden model of a partial-product row
 (`wirecode/booth.py`), and a routed block (the operand register of the gated row enabled by the
 pre-encoder's GE, the pre-encoder on the bus triplet, the encoder on the latched triplet, and the
-switch of decoder group 1).
+switch of decoder group 1). The row's outputs are read by the end of G = 1. While G = 0 a bus
+triplet of 000 or 111 sets Z at once and forces the products to 0.
 Everything the plan asks for and we have not built yet is listed in `signoff/pending`.
 
 ## Commands

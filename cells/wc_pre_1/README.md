@@ -109,6 +109,8 @@ All figures on this page that come from Liberty are read from lib/wirecode__tt_0
 
 Each constraint is the table entry at 0.5 ns on G, 0.5 ns on A, 0.5 ns on B and 0.5 ns on C (index 1, 1, counted from 0). Setup and hold take the greater of the entries for the data pin rising and falling.
 
+The least G high pulse is the cell's own, with 0.5 fF on its outputs. `wc_pprow8` fails at it: Z is not cleared and no operand is latched.
+
 ## Operand hold
 
 GE enables the row's 11 operand latches, so it falls some time after G falls, and the operand bus must hold that long, plus the latch's own hold, after G falls. With the 11 wc_dlat_1 enables on GE and 0.1 ns on G, the fall delay read from the G to GE table is:
@@ -119,7 +121,7 @@ GE enables the row's 11 operand latches, so it falls some time after G falls, an
 | ss | 37.4 | 0.544 |
 | ff | 38.7 | 0.262 |
 
-The load leaves out the wire, which the routed block adds.
+The load leaves out the wire, which the routed block adds. These times run from this cell's G pin. In `wc_pprow8`, G passes through the two inverters of the input stage first, and their delay adds to the hold at the row's G pin.
 
 ## Layout
 
@@ -134,5 +136,5 @@ The picture shows every layer of the GDS that Magic writes from wc_pre_1.mag.
 - A, B, AN, BN, EQN, RN, S, Z and GEN cross the cell on met1, which the LEF covers with OBS where it is no pin. Every pin is reached on li1 at its labelled track crossing.
 - Liberty describes Z with a statetable over A, B, C, G and RN, with Z = IQ, ZN = !IQ and GE as a plain function. A latch group with enable G, data_in EQ and preset EQ | !RN would make A, B and C asynchronous pins in OpenSTA, which then drops the falling bus-to-Z arc and leaves a late bus untimed (C3). With the statetable, A, B, C and RN have combinational arcs to Z, ZN and GE, G has a rising_edge arc to Z and ZN and a combinational arc to GE, and the bus has three checks against G.
 - setup_falling and hold_falling of A, B and C against G are the latch's own, the least times for which Z keeps the value that the bus and G give in that order. setup_rising is the time the bus must settle before G rises, so that EQ has settled when the row wakes. It is the least time at which no output that must stand moves by half its swing (GE stays low when the bus enters 0X) and no output that switches after G is more than 10% later than with the bus long settled. OpenSTA reports a bus that arrives later than that against G rising as a violation (tests/test_pre_sta.py). signoff simulates the first two, and leaves setup_rising out, since by the function the order of the bus and G rising decides nothing.
-- Bus paths that STA does not time: RN has no recovery or removal check against G, and while G = 0 a bus that passes through 000 or 111 on its way sets Z, which parks the row until G rises. Neither changes a product, since Z is evaluated again as G rises.
+- Bus paths that STA does not time: RN has no recovery or removal check against G, and while G = 0 a bus that passes through 000 or 111 on its way sets Z, which parks the row until G rises. Neither changes the next product, since Z is evaluated again as G rises, but a bus that enters 0X while G = 0 forces the current product to 0 at once.
 - The constraint tables have two points on each axis (0.02 and 0.5 ns), and the delay tables come from the side states that were slowest when every state was run at the two ends of the table.
