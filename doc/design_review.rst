@@ -4,7 +4,7 @@ Design review
 We keep one row here for each of the fourteen findings of "Design review of the wirecode plan"
 (R1 to R14), for each of the four cases from the second review of the plan (S1 to S4, issue 6
 of the tracker), and for each finding of the later rounds (C1 to C5, E1, E2, V1 to V3) once the
-part it concerns is built (C1 in part, C3, C4, E2 and V2 so far). S1 to S4 were checked by reading the plan, since none of the parts they concern
+part it concerns is built (C1 in part, C3, C4, E2 and V2 so far), and one for each fault found later, named by its issue in the tracker (I18). S1 to S4 were checked by reading the plan, since none of the parts they concern
 exists yet, and each holds for the plan as written. None of their fixes is built yet, and the rule
 each one sets is written into the description of the part in ``wirecode/cells.py``. Plan steps are the numbered steps of "wirecode architecture", section "Order of work".
 
@@ -257,3 +257,9 @@ so and names the plan step that will build it, and the same item stands as a row
      - signoff ``logic`` and ``arcs`` on ``wc_pre_1`` (GE from A, B, C, G and RN). The run that
        shows the row waking on new operands is the ``wake`` bench's stale-opposite case, not built
        yet (plan step 5).
+   * - I18
+     - low
+     - ``wc_gsw_1`` asleep at ff has no converged operating point, and ngspice's transient fallback
+       put -4.63 pW in Liberty.
+     - Fallback off and KLU. A state without DC solution, or below -0.01 pW, stops the build.
+     - ``tests/test_leakage.py``

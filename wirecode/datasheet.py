@@ -116,7 +116,9 @@ NOTES = {
                  "VVDD and VVSS have no function in Liberty, and signoff leaves them open (C1). The `gsw` bench "
                  "stands in for signoff's logic and arcs checks with binding rows: the Z level that turns the "
                  "header on, the ZN level that turns the footer on, and the on-resistance of each at a 50 mV "
-                 "drop."],
+                 "drop.",
+                 "With VVDD and VVSS open, the cell alone leaks less than 0.01 pW at every corner, the noise "
+                 "of ngspice's operating point, so its Liberty leakage can lie a few fW below zero."],
     "wc_dlat_1": ["lclayout could not route the latch. On the 0.24 um grid, hash seed 2 converged and then stopped "
                   "on an assertion in lclayout's router, and seeds 0, 1, 3 and 4 had not converged after about "
                   "200 iterations when we stopped them. On a 0.12 um grid, seed 0 stopped on the same assertion. "

@@ -44,6 +44,12 @@ MODEL_FILES = (
 # runs take the same option from [spice] in signoff/wirecode.toml.
 OPTIONS = "gmin=1e-15"
 
+# An operating point must be a DC solution. ngspice falls back on a 10 us transient when Newton,
+# gmin stepping and source stepping all fail, and prints its end state as the operating point, so
+# the fallback is switched off and a failed op stops the run. Sparse 1.3 finds no solution for
+# wc_gsw_1 asleep at ff, whose rails only off devices and junctions hold; KLU does.
+OPERATING_POINT = ("option klu", "optran 1 1 1 0 0 0")
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

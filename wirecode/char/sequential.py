@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import measure, sim
-from .corners import header
+from .corners import OPERATING_POINT, header
 from .errors import CharFailure
 from .machine import Machine
 from .pipe import Session, pwl
@@ -363,7 +363,7 @@ def leakage(job):
     lines, _ = _copies(job, states, walk=False)
     hints = [f"{probe}={last[probe][-1]:.6g}" for probe in probes]
     lines += [".nodeset " + " ".join(hints[k:k + 8]) for k in range(0, len(hints), 8)]
-    lines += ["", ".control", "op"]
+    lines += ["", ".control", *OPERATING_POINT, "op"]
     for index in range(len(states)):
         lines += [f"let leak = -i(vvdd{index}) * {vdd:g}", f'echo "leakage {index} $&leak"']
         lines += [f'echo "level {index} {output} $&v({output.lower()}{index})"' for output in cell.outputs]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import measure
 from .errors import CharFailure
-from .corners import SPICEINIT, header
+from .corners import OPERATING_POINT, SPICEINIT, header
 
 # TABLE AXES
 SLEWS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)          # ns, 20% to 80%
@@ -16,6 +16,8 @@ LOADS = (0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05)  # pF
 LOWER, UPPER = 20.0, 80.0                                # slew thresholds, % of vdd
 MIDDLE = 50.0                                            # input and output thresholds
 CAPACITANCE_POINT = (2, 2)                               # slew and load index of the pin capacitance run
+LEAKAGE_NOISE = 1e-5                                     # nW; the sleeping wc_gsw_1's operating points
+                                                         # differ by up to 9 fW between ngspice's solvers
 
 
 class SimulationError(CharFailure):
@@ -166,7 +168,7 @@ def leakage_deck(job):
     lines = [f"* wirecode char {cell.name} leakage at {corner.name}", header(corner).rstrip(),
              f".include {job.netlist}", _instance(cell)]
     lines += _sources(cell, corner, {name: 0 for name in inputs})
-    lines += ["", ".control"]
+    lines += ["", ".control", *OPERATING_POINT]
     for index, state in enumerate(job.states):
         for name, level in state.items():
             lines.append(f"alter v{name.lower()} = {corner.vdd * level:g}")
@@ -258,4 +260,7 @@ def parse_leakage(output, count, source):
     missing = [index for index in range(count) if index not in values]
     if missing:
         raise SimulationError(f"{source}: no leakage printed for state(s) {missing}")
+    negative = {index: value for index, value in values.items() if value < -LEAKAGE_NOISE}
+    if negative:
+        raise SimulationError(f"{source}: leakage below zero by more than solver noise in state(s) {negative} nW")
     return [values[index] for index in range(count)]

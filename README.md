@@ -107,7 +107,7 @@ output, as signoff loads them. A run's energy leaves out the C V^2 of every outp
 | axes | slew 0.01 to 1 ns and load 0.0005 to 0.05 pF, 7 x 7 |
 | internal energy | supply energy over the event, less leakage over the window and, for a rising output, C V^2 of the load |
 | input capacitance | input source charge over the swing at 0.05 ns and 0.002 pF |
-| leakage | operating point per input state with gmin at 1e-15 S, because the default 1e-12 S adds about 1.8 pA across every reverse-biased junction; a closed latch is taken in every state it can hold, chosen by a nodeset on its outputs and storage node |
+| leakage | operating point per input state with gmin at 1e-15 S, because the default 1e-12 S adds about 1.8 pA across every reverse-biased junction; a closed latch is taken in every state it can hold, chosen by a nodeset on its outputs and storage node; ngspice's transient fallback is off, so a state with no DC solution stops the build, as does one below -0.01 pW, and the solver is KLU, which finds the solution of `wc_gsw_1` asleep at ff where Sparse finds none |
 | setup and hold | each data pin against the enable falling, in every state where the order of the two edges decides what is stored, 3 x 3 (enable slew x data slew, 2 x 2 for `wc_pre_1`), bisection of 8 steps from a bracket of one to two data-to-output delays, widened at most 4 times |
 | setup to the opening edge | `wc_pre_1` only: the bus against G rising, least time at which no output that switches after G is 10% later than with the bus long settled and none that must stand moves by half its swing |
 | pulse width | least high pulse on the enable that stores a new value, worst over the states where it does, bisection as above |

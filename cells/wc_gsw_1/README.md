@@ -55,9 +55,9 @@ The cell is 27.2 um2 (8.16 x 3.33 um, 17 sites), from the SIZE in cells/wc_gsw_1
 
 | corner | VDD (V) | temperature (°C) | leakage (pW) |
 |---|---|---|---|
-| tt | 1.80 | 25 | 0.000737 |
-| ss | 1.60 | 100 | -0.00214 |
-| ff | 1.95 | -40 | -4.63 |
+| tt | 1.80 | 25 | 0.00101 |
+| ss | 1.60 | 100 | -0.000568 |
+| ff | 1.95 | -40 | -0.00539 |
 
 The cell has no timing arc, since it has no logic output.
 
@@ -77,3 +77,4 @@ The picture shows every layer of the GDS that Magic writes from wc_gsw_1.mag.
 - Asleep, a group of five stand-in XORs draws 0.67 to 0.79 pW at tt against 21 to 42 pW on the real rails, but 46 to 84 pW at ss against 48 to 90 pW, because at 100 C the XORs' p diffusions leak into the n-well, which stays on VDD. Gating a group saves little at ss.
 - Z and ZN load the pre-encoder with 20 fF and 12 fF, the gates of the header and footer.
 - VVDD and VVSS have no function in Liberty, and signoff leaves them open (C1). The `gsw` bench stands in for signoff's logic and arcs checks with binding rows: the Z level that turns the header on, the ZN level that turns the footer on, and the on-resistance of each at a 50 mV drop.
+- With VVDD and VVSS open, the cell alone leaks less than 0.01 pW at every corner, the noise of ngspice's operating point, so its Liberty leakage can lie a few fW below zero.
