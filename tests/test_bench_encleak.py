@@ -2,7 +2,7 @@ import pytest
 
 from wirecode import cells
 from wirecode.bench import encleak, run
-from wirecode.char.corners import CORNERS, header
+from wirecode.char.corners import CORNERS, OPERATING_POINT, header
 
 VDD = 1.8
 
@@ -30,7 +30,9 @@ def test_leakage_of_known_resistors(resistors):
 def test_every_state_is_a_legal_pair():
     for _, state in encleak.states():
         assert state["Z"] + state["ZN"] == 1
-    assert {name for name, _ in encleak.states()} == {"000_gated", "000_on", "111_gated", "111_on"}
+    assert {name for name, _ in encleak.states()} == {f"{a}{b}{c}_{gate}" for a in "01" for b in "01"
+                                                      for c in "01" for gate in ("gated", "on")}
+    assert {name: state["B"] for name, state in encleak.states()}["011_on"] == 1
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -38,6 +40,18 @@ def test_missing_netlist_fails(tmp_path):
     path.write_text(header(CORNERS["tt"]))
     with pytest.raises(run.BenchError, match="ngspice failed"):
         encleak.measure(cells.cell("wc_genc_1"), tmp_path / "run", VDD, path, tmp_path / "nokit.spice")
+
+
+def test_operating_point_has_no_transient_fallback():
+    text = encleak.deck(cells.cell("wc_genc_1"), VDD, "header.spice", "netlist.spice").splitlines()
+    assert text.index(OPERATING_POINT[-1]) < text.index("op")
+
+
+def test_no_operating_point_fails(tmp_path, cases):
+    path = tmp_path / "header.spice"
+    path.write_text(header(CORNERS["tt"]))
+    with pytest.raises(run.BenchError, match="operating point"):
+        encleak.measure(cells.cell("wc_genc_1"), tmp_path / "run", VDD, path, cases / "encleak_no_operating_point.spice")
 
 
 def test_run_without_signoff_environment_fails(monkeypatch):

@@ -1,11 +1,13 @@
+import itertools
 import sys
 from pathlib import Path
 
 from .. import cells
+from ..char.corners import OPERATING_POINT
 from .run import BenchError, copy_lines, main_for, ngspice, parse_echoes
 
 CELL = "wc_genc_1"
-CODES = {"000": (0, 0, 0), "111": (1, 1, 1)}
+CODES = {"".join(map(str, code)): code for code in itertools.product((0, 1), repeat=3)}   # A B C
 GATES = {"gated": 1, "on": 0}                  # Z level
 GMINS = {"": 1e-15, "_fine": 1e-16}            # figure suffix, siemens
 
@@ -24,7 +26,7 @@ def deck(cell, vdd, header, netlist):
     lines = ["* wirecode encleak bench", f".include {header}", f".include {netlist}"]
     for name, state in states():
         lines += copy_lines(cell, name, vdd, {pin: level * vdd for pin, level in state.items()})
-    lines += ["", ".control"]
+    lines += ["", ".control", *OPERATING_POINT]
     for suffix, gmin in GMINS.items():
         lines += [f"option gmin={gmin:g}", "op"]
         for name, _ in states():

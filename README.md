@@ -178,8 +178,9 @@ conventions, so we compare only on this bench.
 ## Encoder leakage
 
 The `encleak` bench (`wirecode/bench/encleak.py`, run by signoff at every corner) puts `wc_genc_1`
-alone on its own supply at the triplets 000 and 111, with Z = 1 (OT and OTN released) and with Z = 0,
-and solves one operating point at gmin 1e-15 S and another at 1e-16 S. signoff binds the gated
+alone on its own supply at every triplet, with Z = 1 (OT and OTN released) and with Z = 0, and
+solves one operating point at gmin 1e-15 S and another at 1e-16 S. A parked encoder holds the last
+live triplet (001 to 110), because GE keeps the operand latches closed while the bus is 000 or 111. signoff binds the gated
 leakage below the leakage with the switches on, for each code at every corner, and the two gmin runs
 within 10% of each other. A stretch row asks for 0.30.
 
@@ -190,11 +191,11 @@ within 10% of each other. A stretch row asks for 0.30.
 | ff (pW) | 23.5 | 30.9 | 37.4 | 44.6 |
 
 These are the figures of `signoff run signoff/wirecode.toml` on the commit that brought
-`wc_genc_1`. Only the two three-state output stages are gated. The ratio is met at tt and ff (0.78 to
-0.86) and at ss for 000 (0.97), and missed at ss for 111 (1.07), because at 100 C the diffusions of
-the floating outputs leak more than the stacked enables save. That miss stands in `signoff/pending`
-with the designs we tried, and the datasheet of `wc_genc_1` says why the XNOR is not gated as in the
-paper's Fig. 8.
+`wc_genc_1`. Only the two three-state output stages are gated. The ratio is met at tt and ff (0.72 to
+0.87) and at ss for every triplet with A = 0 (0.97), and missed at ss for 100, 101, 110 and 111 (1.066
+to 1.073), because gated, COR is held low and at 100 C its NOR2 then leaks more than with COR high.
+These misses stand in `signoff/pending`, and the datasheet of `wc_genc_1` says why the XNOR is not
+gated as in the paper's Fig. 8.
 
 ## Group switch
 
