@@ -4,7 +4,7 @@ Design review
 We keep one row here for each of the fourteen findings of "Design review of the wirecode plan"
 (R1 to R14), for each of the four cases from the second review of the plan (S1 to S4, issue 6
 of the tracker), and for each finding of the later rounds (C1 to C5, E1, E2, V1 to V3) once the
-part it concerns is built (C1 in part, C3, C4, E2 and V2 so far), and one for each fault found later, named by its issue in the tracker (I18). S1 to S4 were checked by reading the plan, since none of the parts they concern
+part it concerns is built (C1 in part, C3, C4, E2 and V2 so far), and one for each fault found later, named by its issue in the tracker (I17, I18). S1 to S4 were checked by reading the plan, since none of the parts they concern
 exists yet, and each holds for the plan as written. None of their fixes is built yet, and the rule
 each one sets is written into the description of the part in ``wirecode/cells.py``. Plan steps are the numbered steps of "wirecode architecture", section "Order of work".
 
@@ -68,13 +68,11 @@ so and names the plan step that will build it, and the same item stands as a row
        the row a 0X triplet always gates the encoder, so an ungated case at the same inputs never
        occurs. At tt and ff the encoder leaks a few pA, which is below ngspice's default gmin floor
        (about 1.8 pA per reverse-biased junction).
-     - An ``encleak`` bench on ``wc_genc_1`` alone on its own supply: 000 and 111, with Z = 1
+     - An ``encleak`` bench on ``wc_genc_1`` alone on its own supply: every triplet, with Z = 1
        against Z = 0, at every corner. It runs with gmin at 1e-15, and again at 1e-16, and the two
        runs must agree within 10%.
-     - ``encleak`` on ``wc_genc_1``, with the binding rows ``encleak_000_ratio``,
-       ``encleak_111_ratio`` and ``encleak_gmin_spread`` in signoff's spec check at tt, ss and ff,
-       met but for ``encleak_111_ratio`` at ss (1.07), which stands in ``signoff/pending`` with the
-       designs tried.
+     - ``encleak`` on ``wc_genc_1``, with a binding ratio row for each triplet and
+       ``encleak_gmin_spread`` in signoff's spec check at tt, ss and ff, all met.
        ``wc_nenc_1`` beside it waits for that cell (plan step 7). The Liberty leakage of every
        built cell is simulated with gmin at 1e-15 S, in our runs and in signoff's (``[spice]``).
    * - R6
@@ -257,6 +255,12 @@ so and names the plan step that will build it, and the same item stands as a row
      - signoff ``logic`` and ``arcs`` on ``wc_pre_1`` (GE from A, B, C, G and RN). The run that
        shows the row waking on new operands is the ``wake`` bench's stale-opposite case, not built
        yet (plan step 5).
+   * - I17
+     - low
+     - At ss, gated ``wc_genc_1`` leaked 1.07 times its ungated value at 100 to 111, from COR held
+       low.
+     - COR's Z pull-up device sits at COR, 0.42/1.0 um.
+     - ``encleak`` rows at every triplet
    * - I18
      - low
      - ``wc_gsw_1`` asleep at ff has no converged operating point, and ngspice's transient fallback

@@ -219,3 +219,23 @@ def test_switch_cell_gets_a_capacitance_run(tmp_path):
     assert arcs == []
     charges = [job for job in others if isinstance(job, sim.Charge)]
     assert [(job.pin, job.followers) for job in charges] == [("Z", ("ZN",))]
+
+
+def _buffer_arc(name, folder, cases):
+    cell = cells.Cell(name, "buffer through a resistor", cells._pins("A", "Y"), {"Y": "A"})
+    return sim.Arc(cell, CORNERS["tt"], "A", "Y", {}, "positive", folder, cases / "slow_buffer.spice",
+                   slews=(0.05,), loads=(0.0005, 0.05))
+
+
+def test_slow_point_is_run_again_with_longer_edges(tmp_path, cases):
+    # 100 kohm into 50 fF: 50% after ln 2 RC = 3.47 ns, within 1% of the rail only after 23 ns,
+    # which the first window of settle(0.05) = 13 ns does not reach; into 0.5 fF it settles at once
+    points = sim.run_arc(_buffer_arc("wc_slow_1", tmp_path / "run", cases))["Y"]
+    assert points[(0, 1)]["rise"]["delay"] == pytest.approx(0.6931 * 5.0, rel=0.01)
+    assert points[(0, 1)]["rise"]["window"] == pytest.approx(3 * sim.settle(0.05) + sim.ramp(0.05))
+    assert points[(0, 0)]["rise"]["window"] == pytest.approx(sim.settle(0.0005) + sim.ramp(0.05))
+
+
+def test_output_that_settles_in_no_window_fails(tmp_path, cases):
+    with pytest.raises(sim.Unsettled, match="not settled"):
+        sim.run_arc(_buffer_arc("wc_stuck_1", tmp_path / "run", cases))

@@ -44,9 +44,20 @@ NOTES = {
     "wc_genc_1": ["lclayout 0.0.18 (placer meta, router dijkstra, 100 iterations, hash seed 0) had not finished "
                   "placing the 30 transistors after 600 s, when we stopped it, so cells/wc_genc_1/wc_genc_1.py "
                   "draws the cell.",
-                  "The cell takes 19 sites. In each device row eight nets sit at an odd number of diffusion ends, so "
+                  "The cell takes 21 sites. In each device row eight nets sit at an odd number of diffusion ends, so "
                   "each row needs four strips and three diffusion breaks, and 15 gate columns and 3 breaks fill 18 "
-                  "of the 19 columns.",
+                  "of the 21 columns. The 1.0 um gate of MP14 and its width step to MP13 take two more.",
+                  "COR's pull-up has its Z device at the COR end, 0.42 um wide and 1.0 um long, and its AN device "
+                  "at VDD. While Z = 1 the cell holds COR low, and at ss the reverse-biased p drain on COR and the "
+                  "off Z device then leak more than the released outputs save, so the drain is one contacted end "
+                  "of a 0.42 um strip and the long channel cuts the subthreshold current. With the AN device at VDD "
+                  "the node between the two stays at VDD while A = 1, and its drain does not leak. At tt and ff, "
+                  "where subthreshold current dominates, the full supply across the off Z device costs part of "
+                  "the saving. The length is 1.0 um, because the kit's ss model gives an off 0.42 um hvt device "
+                  "microamps of current at 0.45 and 0.5 um, and at 0.6 um stops every transient (Pclm of "
+                  "phighvt_model.45 is not positive). COR rises through the long device, so its rise is the "
+                  "slowest arc of the cell (0.626 ns from A at tt, 0.05 ns and 2 fF, against 0.185 ns for its "
+                  "fall).",
                   "OT and OTN leave through three-state stages, each with a `pfet_01v8_hvt` header on Z and an "
                   "`nfet_01v8` footer on ZN at the rails, so both float while Z = 1. The node between an enable "
                   "and its data device follows the released output, so the enable delay does not depend on what "

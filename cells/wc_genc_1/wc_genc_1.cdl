@@ -35,6 +35,6 @@ MP12 NEG AN VDD VDD pfet_01v8_hvt W=0.65u L=0.15u
 * COR = !(AN | Z)
 MN13 COR AN VSS VSS nfet_01v8 W=0.42u L=0.15u
 MN14 COR Z VSS VSS nfet_01v8 W=0.42u L=0.15u
-MP13 P13 Z VDD VDD pfet_01v8_hvt W=0.55u L=0.15u
-MP14 COR AN P13 VDD pfet_01v8_hvt W=0.55u L=0.15u
+MP13 P13 AN VDD VDD pfet_01v8_hvt W=0.55u L=0.15u
+MP14 COR Z P13 VDD pfet_01v8_hvt W=0.42u L=1.0u
 .ends

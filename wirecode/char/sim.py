@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import os
 import re
@@ -24,6 +25,10 @@ class SimulationError(CharFailure):
     pass
 
 
+class Unsettled(SimulationError):
+    pass
+
+
 @dataclass
 class Arc:
     """One input pin switching one output in one side state, at one corner."""
@@ -39,6 +44,7 @@ class Arc:
     loads: tuple = LOADS
     followers: tuple = ()      # inputs that switch with the pin as its complement (legal = "Z ^ ZN")
     others: dict = field(default_factory=dict)   # more outputs, and their senses, that the same run switches
+    stretches: dict = field(default_factory=dict)   # (slew index, load index): times settle(load) held
 
     @property
     def outputs(self):
@@ -71,8 +77,11 @@ def ramp(slew):
     return slew / ((UPPER - LOWER) / 100.0)
 
 
-def settle(load):
-    return 3.0 + 200.0 * load         # ns, ample for a drive-1 output into the largest load
+def settle(load, stretch=1.0):
+    return stretch * (3.0 + 200.0 * load)   # ns, ample for a drive-1 output into the largest load
+
+
+SETTLE_TRIES = (1.0, 3.0, 9.0)              # stretches tried on an arc whose output has not settled
 
 
 def _instance(cell):
@@ -92,7 +101,15 @@ def _open(folder):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
-def arc_deck(arc):
+def _points(arc):
+    return list(itertools.product(range(len(arc.slews)), range(len(arc.loads))))
+
+
+def _width(arc, i, j):
+    return settle(arc.loads[j], arc.stretches.get((i, j), 1.0))
+
+
+def arc_deck(arc, points=None):
     vdd = arc.corner.vdd
     pin, output = arc.pin.lower(), arc.output.lower()
     lines = [f"* wirecode char {arc.cell.name} {arc.pin} to {arc.output} at {arc.corner.name}",
@@ -105,9 +122,10 @@ def arc_deck(arc):
     lines += [f"{load} {name} 0 1f" for name, load in loads.items()]
     probes = " ".join([f"v({pin})"] + [f"v({name})" for name in loads] + ["i(vvdd)", f"i(v{pin})"])
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", f"save {probes}"]
-    for (i, slew), (j, load) in itertools.product(enumerate(arc.slews), enumerate(arc.loads)):
+    for i, j in points or _points(arc):
+        slew, load = arc.slews[i], arc.loads[j]
         edge = ramp(slew)
-        width = settle(load)
+        width = _width(arc, i, j)
         stop = 1.0 + 2 * (edge + width)
         step = max(min(edge / 20.0, 0.004), 0.0005)
         lines += [f"alter {name} = {load * 1e-12:.6e}" for name in loads.values()]
@@ -192,50 +210,69 @@ def _ngspice(folder, deck):
 
 
 def run_arc(arc):
-    """Delay, transition and energy of both edges at every table point, for each output of the run."""
+    """Delay, transition and energy of both edges at every table point, for each output of the run.
+    A weak output (COR of wc_genc_1 at ss) can take longer than settle() into the large loads, so a
+    point whose output has not settled is run again with its edges held longer."""
     _open(arc.folder)
-    _ngspice(arc.folder, arc_deck(arc))
-    return {name: measure_arc(arc, name) for name in arc.outputs}
+    points, found = _points(arc), {name: {} for name in arc.outputs}
+    for stretch in SETTLE_TRIES:
+        arc = dataclasses.replace(arc, stretches=arc.stretches | {point: stretch for point in points})
+        _ngspice(arc.folder, arc_deck(arc, points))
+        unsettled = []
+        for point in points:
+            try:
+                for name in arc.outputs:
+                    found[name][point] = measure_point(arc, name, *point)
+            except Unsettled:
+                if stretch == SETTLE_TRIES[-1]:
+                    raise
+                unsettled.append(point)
+        if not unsettled:
+            return found
+        points = unsettled
 
 
 def measure_arc(arc, output=None):
-    """One output's points. Its energy is the supply's less the C V^2 of every other output that rises
-    in the same event, so that liberty.internal_energy takes out its own load only."""
-    output = output or arc.output
+    """One output's points."""
+    return {(i, j): measure_point(arc, output or arc.output, i, j) for i, j in _points(arc)}
+
+
+def measure_point(arc, output, i, j):
+    """Both events of one output at one table point. Its energy is the supply's less the C V^2 of every
+    other output that rises in the same event, so that liberty.internal_energy takes out its own load
+    only."""
     senses = {arc.output: arc.sense} | arc.others
     vdd = arc.corner.vdd
     pin = arc.pin.lower()
     names = [f"v({pin})", f"v({output.lower()})", "i(vvdd)", f"i(v{pin})"]
-    points = {}
-    for (i, slew), (j, load) in itertools.product(enumerate(arc.slews), enumerate(arc.loads)):
-        wave = measure.read_wrdata(arc.folder / f"point_{i}_{j}.txt", names)
-        time = wave["time"] * 1e9
-        edge, width = ramp(slew), settle(load)
-        rise_start, fall_start = 1.0, 1.0 + edge + width
-        stop = 1.0 + 2 * (edge + width)
-        events = {}
-        for in_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, stop)):
-            edges = {name: in_edge if sense == "positive" else ("fall" if in_edge == "rise" else "rise")
-                     for name, sense in senses.items()}
-            out_edge = edges[output]
-            try:
-                delay = measure.event_delay(time, wave[f"v({pin})"], wave[f"v({output.lower()})"], vdd, in_edge,
-                                            out_edge, start - 0.5, MIDDLE, MIDDLE)
-                slope = measure.transition(time, wave[f"v({output.lower()})"], vdd, out_edge, after=start - 0.5,
-                                           lower_pct=LOWER, upper_pct=UPPER)
-            except measure.MeasureError as error:
-                raise SimulationError(f"{arc.folder}/point_{i}_{j}.txt: {error}") from None
-            energy = measure.supply_energy(time * 1e-9, wave["i(vvdd)"], vdd, start * 1e-9, end * 1e-9)
-            energy -= sum(load * 1e-12 * vdd * vdd for name, edge in edges.items() if name != output and edge == "rise")
-            charge = measure.integral(time * 1e-9, wave[f"i(v{pin})"], start * 1e-9, end * 1e-9)
-            settled = wave[f"v({output.lower()})"][(time > end - 0.05) & (time <= end)]
-            target = vdd if out_edge == "rise" else 0.0
-            if settled.size == 0 or abs(settled[-1] - target) > 0.01 * vdd:
-                raise SimulationError(f"{arc.folder}/point_{i}_{j}.txt: output has not settled by {end:.2f} ns")
-            events[out_edge] = {"delay": delay, "transition": slope, "energy": energy * 1e12,
-                                "window": (end - start), "input_charge": abs(charge), "input_edge": in_edge}
-        points[(i, j)] = events
-    return points
+    load = arc.loads[j]
+    wave = measure.read_wrdata(arc.folder / f"point_{i}_{j}.txt", names)
+    time = wave["time"] * 1e9
+    edge, width = ramp(arc.slews[i]), _width(arc, i, j)
+    rise_start, fall_start = 1.0, 1.0 + edge + width
+    stop = 1.0 + 2 * (edge + width)
+    events = {}
+    for in_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, stop)):
+        edges = {name: in_edge if sense == "positive" else ("fall" if in_edge == "rise" else "rise")
+                 for name, sense in senses.items()}
+        out_edge = edges[output]
+        settled = wave[f"v({output.lower()})"][(time > end - 0.05) & (time <= end)]
+        target = vdd if out_edge == "rise" else 0.0
+        if settled.size == 0 or abs(settled[-1] - target) > 0.01 * vdd:
+            raise Unsettled(f"{arc.folder}/point_{i}_{j}.txt: output has not settled by {end:.2f} ns")
+        try:
+            delay = measure.event_delay(time, wave[f"v({pin})"], wave[f"v({output.lower()})"], vdd, in_edge,
+                                        out_edge, start - 0.5, MIDDLE, MIDDLE)
+            slope = measure.transition(time, wave[f"v({output.lower()})"], vdd, out_edge, after=start - 0.5,
+                                       lower_pct=LOWER, upper_pct=UPPER)
+        except measure.MeasureError as error:
+            raise SimulationError(f"{arc.folder}/point_{i}_{j}.txt: {error}") from None
+        energy = measure.supply_energy(time * 1e-9, wave["i(vvdd)"], vdd, start * 1e-9, end * 1e-9)
+        energy -= sum(load * 1e-12 * vdd * vdd for name, edge in edges.items() if name != output and edge == "rise")
+        charge = measure.integral(time * 1e-9, wave[f"i(v{pin})"], start * 1e-9, end * 1e-9)
+        events[out_edge] = {"delay": delay, "transition": slope, "energy": energy * 1e12,
+                            "window": (end - start), "input_charge": abs(charge), "input_edge": in_edge}
+    return events
 
 
 def run_leakage(job):

@@ -105,6 +105,7 @@ output, as signoff loads them. A run's energy leaves out the C V^2 of every outp
 | side inputs | every state of the inputs in the output's function that lets the pin switch it; inputs outside the function are held at 0, and a complement pin (ZN of Z) switches with its pin |
 | transition | 20% to 80% of the output swing; the input ramp's 20% to 80% time is the table's slew |
 | axes | slew 0.01 to 1 ns and load 0.0005 to 0.05 pF, 7 x 7 |
+| window | each edge is held 3 ns plus 200 ns per pF of load; a point whose output is not within 1% of its rail by then is run again with three and then nine times that, because COR of `wc_genc_1` rises through a 1.0 um device |
 | internal energy | supply energy over the event, less leakage over the window and, for a rising output, C V^2 of the load |
 | input capacitance | input source charge over the swing at 0.05 ns and 0.002 pF |
 | leakage | operating point per input state with gmin at 1e-15 S, because the default 1e-12 S adds about 1.8 pA across every reverse-biased junction; a closed latch is taken in every state it can hold, chosen by a nodeset on its outputs and storage node; ngspice's transient fallback is off, so a state with no DC solution stops the build, as does one below -0.01 pW, and the solver is KLU, which finds the solution of `wc_gsw_1` asleep at ff where Sparse finds none |
@@ -180,22 +181,29 @@ conventions, so we compare only on this bench.
 The `encleak` bench (`wirecode/bench/encleak.py`, run by signoff at every corner) puts `wc_genc_1`
 alone on its own supply at every triplet, with Z = 1 (OT and OTN released) and with Z = 0, and
 solves one operating point at gmin 1e-15 S and another at 1e-16 S. A parked encoder holds the last
-live triplet (001 to 110), because GE keeps the operand latches closed while the bus is 000 or 111. signoff binds the gated
-leakage below the leakage with the switches on, for each code at every corner, and the two gmin runs
-within 10% of each other. A stretch row asks for 0.30.
+live triplet (001 to 110), because GE keeps the operand latches closed while the bus is 000 or 111.
+signoff binds the gated leakage below the leakage with the switches on, for each triplet at every
+corner, and the two gmin runs within 10% of each other. A stretch row asks for 0.30 at 000 and 111.
 
-| | 000 gated | 000 switches on | 111 gated | 111 switches on |
-|---|---|---|---|---|
-| tt (pW) | 9.50 | 12.1 | 16.6 | 19.2 |
-| ss (pW) | 21.5 | 22.1 | 23.8 | 22.3 |
-| ff (pW) | 23.5 | 30.9 | 37.4 | 44.6 |
+Gated over switches on:
 
-These are the figures of `signoff run signoff/wirecode.toml` on the commit that brought
-`wc_genc_1`. Only the two three-state output stages are gated. The ratio is met at tt and ff (0.72 to
-0.87) and at ss for every triplet with A = 0 (0.97), and missed at ss for 100, 101, 110 and 111 (1.066
-to 1.073), because gated, COR is held low and at 100 C its NOR2 then leaks more than with COR high.
-These misses stand in `signoff/pending`, and the datasheet of `wc_genc_1` says why the XNOR is not
-gated as in the paper's Fig. 8.
+| triplet | tt | ss | ff |
+|---|---|---|---|
+| 000 | 0.851 | 0.897 | 0.836 |
+| 001 | 0.902 | 0.899 | 0.894 |
+| 010 | 0.854 | 0.903 | 0.839 |
+| 011 | 0.919 | 0.905 | 0.907 |
+| 100 | 0.864 | 0.992 | 0.848 |
+| 101 | 0.906 | 0.992 | 0.899 |
+| 110 | 0.866 | 0.992 | 0.850 |
+| 111 | 0.920 | 0.992 | 0.911 |
+
+These are the figures of `signoff run signoff/wirecode.toml` on the commit that put COR's Z device
+at COR (issue 17). The gated cell leaks 8.2 to 40.6 pW. Only the two three-state output stages are
+gated, and COR is held low while Z = 1. With A = 1 its pull-up then holds off the full supply, and at
+ss the junction of its drain on COR leaks about as much as the rest of the cell saves, which is why
+the ratio at 100 to 111 is closest to 1 there. The datasheet of `wc_genc_1` gives the pull-up's
+sizing, and says why the XNOR is not gated as in the paper's Fig. 8.
 
 ## Group switch
 

@@ -7,11 +7,11 @@
 
 | pin | direction | function or use | input capacitance at tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.81 |
+| A | input | signal | 1.77 |
 | B | input | signal | 3.22 |
 | C | input | signal | 3.60 |
-| Z | input | signal | 3.43 |
-| ZN | input | signal | 1.77 |
+| Z | input | signal | 4.39 |
+| ZN | input | signal | 1.71 |
 | NEG | output | `NEG = A` |  |
 | OT | output | `OT = B^C`, `OT.three_state = Z` |  |
 | OTN | output | `OTN = !(B^C)`, `OTN.three_state = Z` |  |
@@ -52,35 +52,35 @@
 | MN13 | nfet_01v8 | 0.420 | 0.150 | standard |
 | MN14 | nfet_01v8 | 0.420 | 0.150 | standard |
 | MP13 | pfet_01v8_hvt | 0.550 | 0.150 | high |
-| MP14 | pfet_01v8_hvt | 0.550 | 0.150 | high |
+| MP14 | pfet_01v8_hvt | 0.420 | 1.00 | high |
 
 Devices from cells/wc_genc_1/wc_genc_1.cdl.
 
 ## Area
 
-The cell is 30.4 um2 (9.12 x 3.33 um, 19 sites), from the SIZE in cells/wc_genc_1/wc_genc_1.lef.
+The cell is 33.6 um2 (10.08 x 3.33 um, 21 sites), from the SIZE in cells/wc_genc_1/wc_genc_1.lef.
 
 ## Timing and power
 
 | corner | VDD (V) | temperature (°C) | leakage (pW) |
 |---|---|---|---|
-| tt | 1.80 | 25 | 13.6 |
-| ss | 1.60 | 100 | 22.4 |
-| ff | 1.95 | -40 | 32.9 |
+| tt | 1.80 | 25 | 12.9 |
+| ss | 1.60 | 100 | 22.0 |
+| ff | 1.95 | -40 | 31.2 |
 
 | arc | tt rise (ns) | tt fall (ns) | tt energy (fJ) | ss rise (ns) | ss fall (ns) | ss energy (fJ) | ff rise (ns) | ff fall (ns) | ff energy (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| A to NEG | 0.103 | 0.167 | 13.1 | 0.157 | 0.273 | 10.6 | 0.0754 | 0.120 | 15.0 |
+| A to NEG | 0.106 | 0.173 | 16.4 | 0.162 | 0.283 | 13.1 | 0.0776 | 0.124 | 18.9 |
 | B to OT | 0.271 | 0.306 | 24.2 | 0.441 | 0.501 | 19.5 | 0.192 | 0.203 | 28.0 |
 | C to OT | 0.292 | 0.347 | 26.1 | 0.481 | 0.567 | 20.9 | 0.206 | 0.232 | 30.2 |
-| Z to OT (enable) | 0.121 | 0.0505 |  | 0.173 | 0.0833 |  | 0.0916 | 0.0348 |  |
-| Z to OT (disable) | 0.0587 | 0.0703 |  | 0.0615 | 0.0714 |  | 0.0560 | 0.0686 |  |
-| B to OTN | 0.384 | 0.311 | 24.2 | 0.619 | 0.537 | 19.5 | 0.261 | 0.214 | 28.0 |
+| Z to OT (enable) | 0.120 | 0.0506 |  | 0.173 | 0.0834 |  | 0.0913 | 0.0349 |  |
+| Z to OT (disable) | 0.0593 | 0.0696 |  | 0.0623 | 0.0706 |  | 0.0566 | 0.0679 |  |
+| B to OTN | 0.384 | 0.311 | 24.2 | 0.619 | 0.537 | 19.5 | 0.260 | 0.214 | 28.0 |
 | C to OTN | 0.426 | 0.332 | 26.1 | 0.685 | 0.577 | 20.9 | 0.289 | 0.227 | 30.2 |
-| Z to OTN (enable) | 0.119 | 0.0511 |  | 0.170 | 0.0850 |  | 0.0902 | 0.0350 |  |
-| Z to OTN (disable) | 0.0585 | 0.0697 |  | 0.0612 | 0.0707 |  | 0.0560 | 0.0679 |  |
-| A to COR | 0.170 | 0.171 | 13.1 | 0.265 | 0.279 | 10.6 | 0.119 | 0.122 | 15.0 |
-| Z to COR | 0.141 | 0.0432 | 3.60 | 0.211 | 0.0625 | 2.99 | 0.102 | 0.0318 | 4.03 |
+| Z to OTN (enable) | 0.119 | 0.0511 |  | 0.170 | 0.0850 |  | 0.0901 | 0.0350 |  |
+| Z to OTN (disable) | 0.0585 | 0.0696 |  | 0.0612 | 0.0707 |  | 0.0560 | 0.0679 |  |
+| A to COR | 0.626 | 0.185 | 16.4 | 1.01 | 0.303 | 13.1 | 0.416 | 0.133 | 18.9 |
+| Z to COR | 0.560 | 0.0460 | 3.61 | 0.907 | 0.0667 | 2.96 | 0.374 | 0.0339 | 4.06 |
 
 Delays and energies are the table entries at 0.05 ns input slew and 0.002 pF load (index 2, 2, counted from 0). The energy is the internal energy per transition, the mean of rise_power and fall_power, and the leakage is cell_leakage_power, the mean over the input states. An enable row gives the output leaving the released state for 1 (rise) and 0 (fall), and a disable row the output released from 0 (rise) and 1 (fall); Liberty gives a released output no internal energy.
 
@@ -95,7 +95,8 @@ The picture shows every layer of the GDS that Magic writes from wc_genc_1.mag.
 ## Notes
 
 - lclayout 0.0.18 (placer meta, router dijkstra, 100 iterations, hash seed 0) had not finished placing the 30 transistors after 600 s, when we stopped it, so cells/wc_genc_1/wc_genc_1.py draws the cell.
-- The cell takes 19 sites. In each device row eight nets sit at an odd number of diffusion ends, so each row needs four strips and three diffusion breaks, and 15 gate columns and 3 breaks fill 18 of the 19 columns.
+- The cell takes 21 sites. In each device row eight nets sit at an odd number of diffusion ends, so each row needs four strips and three diffusion breaks, and 15 gate columns and 3 breaks fill 18 of the 21 columns. The 1.0 um gate of MP14 and its width step to MP13 take two more.
+- COR's pull-up has its Z device at the COR end, 0.42 um wide and 1.0 um long, and its AN device at VDD. While Z = 1 the cell holds COR low, and at ss the reverse-biased p drain on COR and the off Z device then leak more than the released outputs save, so the drain is one contacted end of a 0.42 um strip and the long channel cuts the subthreshold current. With the AN device at VDD the node between the two stays at VDD while A = 1, and its drain does not leak. At tt and ff, where subthreshold current dominates, the full supply across the off Z device costs part of the saving. The length is 1.0 um, because the kit's ss model gives an off 0.42 um hvt device microamps of current at 0.45 and 0.5 um, and at 0.6 um stops every transient (Pclm of phighvt_model.45 is not positive). COR rises through the long device, so its rise is the slowest arc of the cell (0.626 ns from A at tt, 0.05 ns and 2 fF, against 0.185 ns for its fall).
 - OT and OTN leave through three-state stages, each with a `pfet_01v8_hvt` header on Z and an `nfet_01v8` footer on ZN at the rails, so both float while Z = 1. The node between an enable and its data device follows the released output, so the enable delay does not depend on what happened while the output was released. The XNOR, its input complements, NEG and COR stay on the real rails. A first version gated the whole XNOR behind one header and footer, as Fig. 8 of the paper does. Extracted, its released outputs still followed the charge left on the virtual rails (0.28 V against a pull to 0 after 2.6 ns in signoff's logic check), its wake energy and enable delays depended on what happened while it slept, and at ss it leaked more gated than with its switches on (1.017 at 111), because at 100 C the diffusions on the drooping virtual rails leaked more than the XNOR's subthreshold current saved.
 - X joins the XNOR's outputs to the gates of the OT stage and the Y inverter through a met1 strap, which the LEF covers with OBS. Every pin is on li1 only.
 - Z reaches both headers over the p strips and ZN both footers under the n strips, on poly beside the rails, about 25 and 21 squares from their contacts to the OTN stage. The X and Y devices of the stages sit 0.23 um in from the rails to clear this poly.
