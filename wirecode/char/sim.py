@@ -81,7 +81,7 @@ def settle(load, stretch=1.0):
     return stretch * (3.0 + 200.0 * load)   # ns, ample for a drive-1 output into the largest load
 
 
-SETTLE_TRIES = (1.0, 3.0, 9.0)              # stretches tried on an arc whose output has not settled
+SETTLE_TRIES = (1.0, 3.0, 9.0)              # stretches tried on a point whose output has not settled
 
 
 def _instance(cell):
