@@ -56,8 +56,7 @@ NOTES = {
                   "the saving. The length is 1.0 um, because the kit's ss model gives an off 0.42 um hvt device "
                   "microamps of current at 0.45 and 0.5 um, and at 0.6 um stops every transient (Pclm of "
                   "phighvt_model.45 is not positive). COR rises through the long device, so its rise is the "
-                  "slowest arc of the cell (0.626 ns from A at tt, 0.05 ns and 2 fF, against 0.185 ns for its "
-                  "fall).",
+                  "slowest arc of the cell (A to COR under Timing and power).",
                   "OT and OTN leave through three-state stages, each with a `pfet_01v8_hvt` header on Z and an "
                   "`nfet_01v8` footer on ZN at the rails, so both float while Z = 1. The node between an enable "
                   "and its data device follows the released output, so the enable delay does not depend on what "
